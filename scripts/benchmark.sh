@@ -11,15 +11,22 @@ benches=$(python3 -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.
 for bench in $benches; do
   while [ "$(jobs -rp | wc -l)" -ge 4 ]; do sleep 2; done
   case "$bench" in comparator|caps) samples=2 ;; *) samples=0 ;; esac
-  ( /usr/bin/time -f "$bench %U %S %e" -o "$out/$bench.time" \
-      signoff sim signoff/rovane.toml "$bench" --corner "$corner" --samples "$samples" --out "$out/$bench" > "$out/$bench.log" 2>&1 || true ) &
+  ( if /usr/bin/time -f "$bench %U %S %e" -o "$out/$bench.time" \
+        signoff sim signoff/rovane.toml "$bench" --corner "$corner" --samples "$samples" --out "$out/$bench" > "$out/$bench.log" 2>&1; then
+      echo passed > "$out/$bench.status"
+    else
+      echo failed > "$out/$bench.status"
+    fi ) &
 done
 wait
 
-printf '| bench | cpu s at %s | wall s |\n| --- | --- | --- |\n' "$corner" > "$out/times.txt"
+printf '| bench | cpu s at %s | wall s | run |\n| --- | --- | --- | --- |\n' "$corner" > "$out/times.txt"
 for bench in $benches; do
+  # time prints a status line before its own when the command fails, so the figures are on the last line
   read -r name user system wall < <(tail -n 1 "$out/$bench.time")
-  awk -v name="$name" -v user="$user" -v sys="$system" -v wall="$wall" \
-    'BEGIN { printf "| %s | %.0f | %.0f |\n", name, user + sys, wall }' >> "$out/times.txt"
+  status=$(cat "$out/$bench.status")
+  awk -v name="$name" -v user="$user" -v sys="$system" -v wall="$wall" -v status="$status" \
+    'BEGIN { printf "| %s | %.0f | %.0f | %s |\n", name, user + sys, wall, status }' >> "$out/times.txt"
 done
 cat "$out/times.txt"
+! grep -q '| failed |' "$out/times.txt"
