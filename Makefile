@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 VVP := build/phase_gen.vvp build/phase_gen_settled.vvp
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all build test bench ramp signoff settle benchmark clean
+.PHONY: all build test states bench ramp signoff settle benchmark clean
 
 all: build
 
@@ -32,8 +32,12 @@ build/rovane_core_loop.sp: netlist/rovane_core.sp scripts/loop_core.py
 	@mkdir -p build
 	$(PYTHON) scripts/loop_core.py $< $@
 
-test: build
+test: build states
 	$(PYTHON) tests/run.py
+
+# every settled state carries the stamp of the netlists as they are and names only nodes that still exist
+states:
+	$(PYTHON) -m measure.state --all
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

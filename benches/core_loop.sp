@@ -1,6 +1,6 @@
 .include $ROOT/benches/cells.sp
 .include $ROOT/build/rovane_core_loop.sp
-.include $ROOT/benches/settled_core.ic
+.include $ROOT/benches/states/core.sp
 
 * a 1 Tohm shunt on every node lets the operating point of the transient converge at ss_cold; it is open from 1 kHz up
 .option rshunt=1e12
@@ -21,14 +21,14 @@ vfast fast_level 0 {fast}
 rfast fast_level fast 50 noisy=0
 
 * phases
-* the transient starts at the end of amplify, as the initial conditions do, passes the gap into sampling, held
-* to 100 ns, and goes on into amplify, held to 250 ns; the operating point takes each waveform at t = 0, so the
-* level sources in series turn that into the phase under test for the small-signal analyses
-vphase_p1 p1_d p1_level pwl(0 0 3.5n 0 3.6n {vdd} 102.5n {vdd} 102.6n 0)
-vphase_p1e p1e_d p1e_level pwl(0 0 1n 0 1.1n {vdd} 100n {vdd} 100.1n 0)
-vphase_p2 p2_d p2_level pwl(0 {vdd} 1n {vdd} 1.1n 0 105n 0 105.1n {vdd})
-vphase_p2e p2e_d p2e_level pwl(0 0 105n 0 105.1n {vdd})
-vphase_latch latch_d latch_level pwl(0 {vdd} 1n {vdd} 1.1n 0 100n 0 100.1n {vdd})
+* the transient starts 1 ns before the end of amplify, as the settled state does, and clocks the core at 10 MS/s
+* with the edges of the phase generator; the operating point takes each waveform at t = 0, so the level sources
+* in series turn that into the phase under test for the small-signal analyses
+vphase_p1 p1_d p1_level pwl(0 0 {1n+tick} 0 {1.1n+tick} {vdd} {1n+20*tick} {vdd} {1.1n+20*tick} 0 {40*tick} 0) r=0
+vphase_p1e p1e_d p1e_level pwl(0 0 1n 0 1.1n {vdd} {1n+19*tick} {vdd} {1.1n+19*tick} 0 {40*tick} 0) r=0
+vphase_p2 p2_d p2_level pwl(0 {vdd} 1n {vdd} 1.1n 0 {1n+21*tick} 0 {1.1n+21*tick} {vdd} {40*tick} {vdd}) r=0
+vphase_p2e p2e_d p2e_level pwl(0 0 {1n+21*tick} 0 {1.1n+21*tick} {vdd} {1n+39*tick} {vdd} {1.1n+39*tick} 0 {40*tick} 0) r=0
+vphase_latch latch_d latch_level pwl(0 {vdd} 1n {vdd} 1.1n 0 {1n+19*tick} 0 {1.1n+19*tick} {vdd} {40*tick} {vdd}) r=0
 vphase_init init_d 0 dc 0
 vlevel_p1 p1_level 0 dc 0
 vlevel_p1e p1e_level 0 dc 0

@@ -1,5 +1,5 @@
 .control
-* operating point against the settled transient
+* operating point against the clocked transient of the core
 op
 let found = vector(2)
 let found[0] = v(outp)
@@ -10,6 +10,23 @@ let settled[1] = $settled_outn
 let op_error = vecmax(abs(found - settled)) * 1e3
 echo "op_error_{$phase}_mv = $&op_error"
 if op_error > 5
-  echo "Error: the operating point of phase $phase is $&op_error mV from the settled transient"
+  echo "Error: the operating point of phase $phase is $&op_error mV from the clocked transient"
+end
+
+* and against the clocked stage at the same instant
+let op_xp = v(xcore.xp)
+let op_xn = v(xcore.xn)
+let op_cmc = v(xcore.cmc)
+let op_outp = v(outp)
+let op_outn = v(outn)
+foreach node xp xn cmc outp outn
+  let checked = op_{$node}
+  let clocked = clocked_{$phase}_{$node}
+  let apart_mv = abs(checked - clocked) * 1e3
+  echo "level_{$phase}_{$node}_v = $&checked"
+  echo "clocked_{$phase}_{$node}_v = $&clocked"
+  if apart_mv > 50
+    echo "Error: $node is $&apart_mv mV from the clocked stage in phase $phase"
+  end
 end
 .endc

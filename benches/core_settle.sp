@@ -1,6 +1,7 @@
 .control
-* settled transient, whose levels the small-signal analyses hold
-tran 0.5n 250n
+* three clocked samples; the small-signal analyses hold the levels of the last one at the end of each phase,
+* just before p1e and p2e fall
+tran 0.5n 300n
 let boot_main_p = v(xcore.xsample_p.top) - v(xcore.xsample_p.bottom)
 let boot_main_n = v(xcore.xsample_n.top) - v(xcore.xsample_n.bottom)
 let boot_early_p = v(xcore.xsample_p.early_top) - v(xcore.xsample_p.early_bottom)
@@ -18,11 +19,11 @@ let level_outp = v(outp)
 let level_outn = v(outn)
 let level_vdd = v(vdd)
 foreach value boot_main_p boot_main_n boot_early_p boot_early_n level_xp level_xn level_cmc level_outp level_outn level_vdd
-  meas tran captured find $value at=99n
+  meas tran captured find $value at=248.3n
   set sample_$value = "$&captured"
 end
 foreach value boot_flip_p boot_flip_n boot_next_p boot_next_n boot_next_early_p boot_next_early_n level_xp level_xn level_cmc level_outp level_outn
-  meas tran captured find $value at=249n
+  meas tran captured find $value at=298.3n
   set amplify_$value = "$&captured"
 end
 .endc

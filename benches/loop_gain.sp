@@ -34,8 +34,18 @@ foreach mode dm cm
   let margin = 180 + unity_deg
   let unity_mhz = unity / 1e6
   let dc_db = loop_db[0]
+  let dc_deg = loop_deg[0]
   echo "{$mode}_pm_{$phase}_deg = $&margin"
   echo "{$mode}_unity_{$phase}_mhz = $&unity_mhz"
   echo "{$mode}_dc_gain_{$phase}_db = $&dc_db"
+  echo "{$mode}_dc_phase_{$phase}_deg = $&dc_deg"
+
+  * a loop of the wrong sign starts near 180 deg and reads 90 deg too much margin
+  if abs(dc_deg) > 30
+    echo "Error: the $mode loop in phase $phase starts at $&dc_deg deg, so its feedback is not negative"
+  end
+  if margin < 0 | margin > 180
+    echo "Error: the $mode margin in phase $phase is $&margin deg, outside 0 to 180 deg"
+  end
 end
 .endc

@@ -2,7 +2,7 @@ noise: input-referred noise of the core, an estimate from .noise in each phase, 
 .param tick=2.5n fast=0
 .include $ROOT/benches/core_loop.sp
 .include $ROOT/benches/core_holds.sp
-.tran 0.5n 250n
+.tran 0.5n 300n
 
 * sampled charge on each summing node referred to the input: x less the mean of its two plates, p side less n side
 esense_x sense_x 0 xcore.xp xcore.xn 1

@@ -11,4 +11,5 @@ vinput_n sign 0 sin({vcm} -0.25 {1/(4.5*sample)} 0 0 0)
 .meas tran supply_current avg i(vsupply) from={tick + sample} to={tick + 4*sample}
 .meas tran supply_volts avg v(vdd) from={tick + sample} to={tick + 4*sample}
 .meas tran supply_mw param='-supply_current * supply_volts * 1e3'
+.include $ROOT/benches/stage_record.sp
 .end

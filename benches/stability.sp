@@ -2,7 +2,7 @@ stability: loop gain of the core at the OTA outputs in each phase, differential 
 .param tick=2.5n fast=0
 .include $ROOT/benches/core_loop.sp
 .include $ROOT/benches/core_holds.sp
-.tran 0.5n 250n
+.tran 0.5n 300n
 
 .include $ROOT/benches/core_settle.sp
 .include $ROOT/benches/core_sample.sp

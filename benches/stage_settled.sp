@@ -1,5 +1,5 @@
 .include $ROOT/benches/stage_fixture.sp
-.include $ROOT/benches/settled.ic
+.include $ROOT/benches/states/stage.sp
 
 * supply on and reset released before the first clock edge
 * the phase generator built with no init samples, since the initial conditions already hold the state that init would make

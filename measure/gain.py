@@ -2,7 +2,8 @@ import sys
 
 import numpy as np
 
-from .residue import arguments, extract, judged
+from . import common_mode
+from .residue import arguments, check_state, extract, judged
 from .waveforms import BadData, read_table
 
 
@@ -21,17 +22,24 @@ def segment_errors(samples):
     return errors
 
 
+def worst_gain_error(errors):
+    """The segment error of largest magnitude, as a magnitude."""
+    return max(abs(value) for value in errors.values())
+
+
 def main(argv=None):
     args = arguments("Static gain error of each segment of the residue.").parse_args(argv)
     try:
-        samples = judged(extract(read_table(args.data), args.vdd, args.vrefp - args.vrefn), args.skip, args.samples)
-        errors = segment_errors(samples)
+        check_state(args)
+        every = extract(read_table(args.data), args.vdd, args.vrefp - args.vrefn)
+        errors = segment_errors(judged(every, args.skip, args.samples))
+        for code, value in errors.items():
+            print(f"gain_error_{'mid' if code == 0 else 'high' if code > 0 else 'low'}_pct = {value:.5f}")
+        print(f"gain_error_pct = {worst_gain_error(errors):.5f}")
+        common_mode.report(every, args.skip, args.samples)
     except BadData as error:
         print(f"gain: {error}", file=sys.stderr)
         return 2
-    for code, value in errors.items():
-        print(f"gain_error_{'mid' if code == 0 else 'high' if code > 0 else 'low'}_pct = {value:.5f}")
-    print(f"gain_error_pct = {max(abs(value) for value in errors.values()):.5f}")
     return 0
 
 

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from . import common_mode, state
 from .waveforms import BadData, at, column, crossings, read_table
 
 THRESHOLD = 0.125
@@ -20,6 +21,7 @@ class Sample:
     code: int  # None where both decisions are high
     ideal_code: int
     error: float
+    cm: float = math.nan
 
     @property
     def code_wrong(self):
@@ -43,6 +45,7 @@ def extract(table, vdd, vref):
     level = vdd / 2
     sampled = crossings(time, column(table, "p1e"), level, -1)
     read = crossings(time, column(table, "p2e"), level, -1)
+    cm = column(table, "cm")
     samples = []
     for moment in read:
         before = sampled[sampled < moment]
@@ -55,7 +58,7 @@ def extract(table, vdd, vref):
         low = at(time, column(table, "lo"), moment) > level
         code = decision(high, low)
         error = vres - (2 * vin - code * vref) if code is not None else math.nan
-        samples.append(Sample(start, moment, vin, vres, code, ideal_code(vin), error))
+        samples.append(Sample(start, moment, vin, vres, code, ideal_code(vin), error, float(at(time, cm, moment))))
     return samples
 
 
@@ -75,11 +78,11 @@ def worst_error(samples):
 
 def write_csv(samples, path):
     with open(path, "w") as out:
-        out.write("sampled_ns,read_ns,vin_v,vres_v,code,ideal_code,error_mv\n")
+        out.write("sampled_ns,read_ns,vin_v,vres_v,code,ideal_code,error_mv,cm_v\n")
         for sample in samples:
             code = "" if sample.code is None else sample.code
             out.write(f"{sample.sampled_at * 1e9:.4f},{sample.read_at * 1e9:.4f},{sample.vin:.6f},{sample.vres:.6f},"
-                      f"{code},{sample.ideal_code},{sample.error * 1e3:.4f}\n")
+                      f"{code},{sample.ideal_code},{sample.error * 1e3:.4f},{sample.cm:.6f}\n")
 
 
 def arguments(description):
@@ -91,20 +94,35 @@ def arguments(description):
     parser.add_argument("--skip", type=int, default=0, help="warm-up samples left out")
     parser.add_argument("--samples", type=int, required=True, help="samples judged after the warm-up")
     parser.add_argument("--csv", help="where to list the samples")
+    parser.add_argument("--log", help="run log of a settled bench, whose state is checked against the point of the run")
+    parser.add_argument("--mode", default="slow", help="mode of the settled state")
     return parser
 
 
+def check_state(args):
+    if args.log:
+        state.check_run(args.log, state.point_from_environment(args.mode))
+
+
 def main(argv=None):
-    args = arguments("Residue error and code errors of a stage run.").parse_args(argv)
+    parser = arguments("Residue error and code errors of a stage run.")
+    parser.add_argument("--tail-ns", type=float, help="also print the common-mode change over this end of p2")
+    args = parser.parse_args(argv)
     try:
-        samples = judged(extract(read_table(args.data), args.vdd, args.vrefp - args.vrefn), args.skip, args.samples)
+        check_state(args)
+        table = read_table(args.data)
+        every = extract(table, args.vdd, args.vrefp - args.vrefn)
+        samples = judged(every, args.skip, args.samples)
+        if args.csv:
+            write_csv(samples, args.csv)
+        print(f"residue_error_mv = {worst_error(samples) * 1e3:.4f}")
+        print(f"code_errors = {sum(sample.code_wrong for sample in samples)}")
+        if args.tail_ns:
+            print(f"cm_tail_mv = {common_mode.tail_change(table, samples, args.tail_ns * 1e-9) * 1e3:.4f}")
+        common_mode.report(every, args.skip, args.samples)
     except BadData as error:
         print(f"residue: {error}", file=sys.stderr)
         return 2
-    if args.csv:
-        write_csv(samples, args.csv)
-    print(f"residue_error_mv = {worst_error(samples) * 1e3:.4f}")
-    print(f"code_errors = {sum(sample.code_wrong for sample in samples)}")
     return 0
 
 

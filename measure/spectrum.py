@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from .residue import arguments, extract, judged
+from . import common_mode
+from .residue import arguments, check_state, extract, judged
 from .waveforms import BadData, read_table
 
 
@@ -20,6 +21,9 @@ def sfdr_db(values, cycles):
     if math.gcd(count, cycles) != 1 or not 0 < cycles < count / 2:
         raise BadData(f"{cycles} cycles in {count} points is not a coherent record")
     power = np.abs(np.fft.rfft(values - np.mean(values))) ** 2
+    # a tone at Nyquist has all its power in one bin, where every other tone shares it with its mirror
+    if count % 2 == 0:
+        power[-1] /= 2
     fundamental = power[cycles]
     spurs = np.delete(power[1:], cycles - 1)
     if fundamental <= 0 or fundamental < spurs.max():
@@ -33,12 +37,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     vref = args.vrefp - args.vrefn
     try:
-        samples = judged(extract(read_table(args.data), args.vdd, vref), args.skip, args.samples)
-        value = sfdr_db(held_samples(samples, vref), args.cycles)
+        check_state(args)
+        every = extract(read_table(args.data), args.vdd, vref)
+        print(f"sfdr_db = {sfdr_db(held_samples(judged(every, args.skip, args.samples), vref), args.cycles):.3f}")
+        common_mode.report(every, args.skip, args.samples)
     except BadData as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 2
-    print(f"sfdr_db = {value:.3f}")
     return 0
 
 

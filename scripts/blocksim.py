@@ -92,12 +92,15 @@ def main():
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample; 0 runs without mismatch")
     parser.add_argument("--out", type=Path, help="run folder (default build/blocksim/DECK/CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE after the corner's")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
     parser.add_argument("--quiet", action="store_true")
     args = parser.parse_args()
 
     known = corners()
     if args.corner not in known:
         sys.exit(f"blocksim: unknown corner {args.corner}; known: {', '.join(known)}")
+    if args.temp is not None:
+        known[args.corner] = dict(known[args.corner], temp=args.temp)
     deck = args.deck.resolve()
     out = args.out or ROOT / "build/blocksim" / deck.stem / (args.corner + (f"_s{args.seed}" if args.seed else ""))
     out.mkdir(parents=True, exist_ok=True)
