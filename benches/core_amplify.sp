@@ -7,6 +7,7 @@ alter vlevel_p2 dc = 0
 alter vlevel_p2e dc = $sample_level_vdd
 alter vlevel_latch dc = 0
 alter vhold_cmc dc = $amplify_level_cmc
+set hold_cmc = $amplify_level_cmc
 alter vhold_xp dc = $amplify_level_xp
 alter vhold_xn dc = $amplify_level_xn
 alter vhold_flip_p dc = $amplify_boot_flip_p

@@ -1,6 +1,26 @@
 .control
-* operating point against the clocked transient of the core
+* the output common mode still moves at the end of a phase, so the held cmc is trimmed until the operating point
+* puts the outputs at the common mode of the clocked stage; two secant steps from the captured level
+let target_cm = (clocked_{$phase}_outp + clocked_{$phase}_outn) / 2
+set target_cm = "$&target_cm"
 op
+let found_cm = (v(outp) + v(outn)) / 2
+set found_cm = "$&found_cm"
+repeat 2
+  let trial = $hold_cmc + 0.002
+  set trial_cmc = "$&trial"
+  alter vhold_cmc dc = $trial_cmc
+  op
+  let slope = ((v(outp) + v(outn)) / 2 - $found_cm) / 0.002
+  let trimmed = $hold_cmc + ($target_cm - $found_cm) / slope
+  set hold_cmc = "$&trimmed"
+  alter vhold_cmc dc = $hold_cmc
+  op
+  let found_cm = (v(outp) + v(outn)) / 2
+  set found_cm = "$&found_cm"
+end
+
+* operating point against the clocked transient of the core
 let found = vector(2)
 let found[0] = v(outp)
 let found[1] = v(outn)

@@ -7,6 +7,7 @@ alter vlevel_p2 dc = -$sample_level_vdd
 alter vlevel_p2e dc = 0
 alter vlevel_latch dc = -$sample_level_vdd
 alter vhold_cmc dc = $sample_level_cmc
+set hold_cmc = $sample_level_cmc
 alter vhold_xp dc = $sample_level_xp
 alter vhold_xn dc = $sample_level_xn
 alter vhold_main_p dc = $sample_boot_main_p

@@ -34,6 +34,10 @@ def slow(node):
     """Only the slow state: the core, the ladder, the outputs and the next stage. Drivers, comparators and the
     reference dac follow from the phases at t = 0."""
     name = node.removeprefix("xstage.")
+    # the source of each protect device floats just below vdd less a threshold, and held there at t = 0 it
+    # stalls the first time step at 85 C
+    if name.endswith("discharge"):
+        return False
     return name.startswith(("xcore.", "xladder.", "xnext_", "next_")) or name in ("outp", "outn", "csp", "csn", "th_hi", "th_mid", "th_lo")
 
 
