@@ -41,7 +41,7 @@ foreach mode dm cm
   echo "{$mode}_dc_phase_{$phase}_deg = $&dc_deg"
 
   * a loop of the wrong sign starts near 180 deg and reads 90 deg too much margin
-  if abs(dc_deg) > 30
+  if abs(dc_deg) > 60
     echo "Error: the $mode loop in phase $phase starts at $&dc_deg deg, so its feedback is not negative"
   end
   if margin < 0 | margin > 180

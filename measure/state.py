@@ -133,6 +133,9 @@ def check_states(folder=STATES, root=ROOT, circuits=None):
             if not path.exists():
                 problems.append(f"{path.name} is missing")
                 continue
+            pick = Path(folder) / CIRCUITS[suffix][1]
+            if f"/benches/states/{path.name}\n" not in (pick.read_text() if pick.exists() else ""):
+                problems.append(f"{pick.name} does not pick {path.name}")
             written, number, named = read_state(path)
             if written.text() != point.text():
                 problems.append(f"{path.name} holds {written.text()}, not {point.text()}")

@@ -488,6 +488,9 @@ class SettledState(unittest.TestCase):
 
     def write_states(self, root):
         hash_text = state.netlist_hash(root)
+        for suffix, (_, pick) in state.CIRCUITS.items():
+            (root / f"benches/states/{pick}").write_text("".join(
+                f".include $ROOT/benches/states/{point.name}{suffix}.ic\n" for point in state.points(root / "signoff/rovane.limits.toml")))
         for point in state.points(root / "signoff/rovane.limits.toml"):
             for suffix in state.CIRCUITS:
                 (root / f"benches/states/{point.name}{suffix}.ic").write_text(
@@ -510,6 +513,10 @@ class SettledState(unittest.TestCase):
             self.assertEqual(len(state.check_states(root / "benches/states", root, nodes)), 6)
             (root / "benches/states/tt.ic").unlink()
             self.assertIn("tt.ic is missing", state.check_states(root / "benches/states", root, nodes))
+            self.write_states(root)
+            (root / "benches/states/stage.sp").write_text(".include $ROOT/benches/states/tt.ic\n")
+            self.assertEqual(state.check_states(root / "benches/states", root, nodes),
+                             ["stage.sp does not pick ss_hot.ic", "stage.sp does not pick tt_85c.ic"])
 
     def test_run_log_stamp_against_the_point(self):
         with tempfile.TemporaryDirectory() as folder:
