@@ -1,4 +1,4 @@
-recovery: the stage clocked with rst_n high and no init, from x and out at 0 V and then at VDD
+recovery: the stage clocked with rst_n high and no init, from x and out at 0 V, or at VDD with start_high=1
 .param tick=2.5n fast=0
 .param sample={40*tick}
 .param start_high=0
@@ -18,27 +18,5 @@ vinput_n sign 0 pwl(0 {vcm+0.2} {tick + 20*sample} {vcm-0.2})
 .ic v(outp)={start_high*vdd} v(outn)={start_high*vdd}
 
 .tran 0.5n {tick + 20*sample + 10n}
-.save v(sigp) v(sign) v(outp) v(outn) v(xstage.p1e) v(p2) v(p2e) v(code_hi) v(code_lo)
-
-.control
-set wr_singlescale
-set wr_vecnames
-foreach level low high
-  strcmp differs $level high
-  if $differs = 0
-    alterparam start_high = 1
-    reset
-  end
-  run
-  let vin = v(sigp) - v(sign)
-  let vres = v(outp) - v(outn)
-  let p1e = v(xstage.p1e)
-  let p2 = v(p2)
-  let p2e = v(p2e)
-  let hi = v(code_hi)
-  let lo = v(code_lo)
-  let cm = (v(outp) + v(outn)) / 2
-  wrdata recovery_{$level}.txt vin vres p1e p2 p2e hi lo cm
-end
-.endc
+.include $ROOT/benches/stage_record.sp
 .end

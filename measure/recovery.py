@@ -24,16 +24,19 @@ def recovery_error(runs, count):
 
 def main(argv=None):
     parser = arguments("Residue error of the stage after it starts clocked from a collapsed state.")
-    parser.add_argument("--high", required=True, help="wrdata file of the run that starts at VDD")
+    parser.add_argument("--high", help="wrdata file of a run that starts at VDD, judged with the first")
     args = parser.parse_args(argv)
     vref = args.vrefp - args.vrefn
     try:
-        runs = {"0 V": extract(read_table(args.data), args.vdd, vref), "VDD": extract(read_table(args.high), args.vdd, vref)}
+        runs = {"first": extract(read_table(args.data), args.vdd, vref)}
+        if args.high:
+            runs["VDD"] = extract(read_table(args.high), args.vdd, vref)
         worst, each = recovery_error(runs, args.samples)
-        for (name, value), label in zip(each.items(), ("low", "high")):
-            print(f"residue_error_{label}_mv = {value * 1e3:.4f}")
+        if len(runs) > 1:
+            for (name, value), label in zip(each.items(), ("first", "high")):
+                print(f"residue_error_{label}_mv = {value * 1e3:.4f}")
         print(f"residue_error_mv = {worst * 1e3:.4f}")
-        for (name, samples), label in zip(runs.items(), ("_low", "_high")):
+        for (name, samples), label in zip(runs.items(), ("", "_high")):
             common_mode.report(samples, FIRST, args.samples, label)
     except BadData as error:
         print(f"recovery: {error}", file=sys.stderr)
