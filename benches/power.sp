@@ -8,8 +8,13 @@ vinput_n sign 0 sin({vcm} -0.25 {1/(4.5*sample)} 0 0 0)
 
 .save i(vsupply) v(vdd)
 .tran 0.5n {tick + 4*sample}
-.meas tran supply_current avg i(vsupply) from={tick + sample} to={tick + 4*sample}
-.meas tran supply_volts avg v(vdd) from={tick + sample} to={tick + 4*sample}
-.meas tran supply_mw param='-supply_current * supply_volts * 1e3'
 .include $ROOT/benches/stage_record.sp
+
+* three whole samples from tick + sample; a .meas card would make batch ngspice run the transient twice
+.control
+meas tran supply_current avg i(vsupply) from=102.5n to=402.5n
+meas tran supply_volts avg v(vdd) from=102.5n to=402.5n
+let supply_mw = -supply_current * supply_volts * 1e3
+echo "supply_mw = $&supply_mw"
+.endc
 .end

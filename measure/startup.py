@@ -4,7 +4,7 @@ import numpy as np
 
 from . import common_mode
 from .residue import arguments, extract
-from .waveforms import BadData, at, column, read_table
+from .waveforms import BadData, column, read_table
 
 LIMIT = 1e-3
 # bias current within 1% of its final value, output common mode within 5 mV of its own
@@ -40,22 +40,35 @@ def supply_up(time, supply, share=0.999):
     return float(time[above[0]])
 
 
+def bias_settled(time, bias, period):
+    """When the bias current enters the band about its mean over the last sample period and stays there."""
+    last = time >= time[-1] - period
+    final = float(np.mean(bias[last]))
+    if final <= 0 or time[-1] - time[0] < 2 * period:
+        raise BadData("the bias carries no current at the end of the run, or the run is shorter than two samples")
+    outside = np.nonzero(np.abs(bias - final) > BIAS_BAND * final)[0]
+    if len(outside) and outside[-1] + 1 >= len(time):
+        raise BadData("the bias current is still outside its band at the end of the run")
+    return float(time[outside[-1] + 1]) if len(outside) else float(time[0])
+
+
 def start(samples, bias_table, minimum):
-    """Start-up time and its parts, in seconds from the supply reaching its level; the index of the first sample of
-    the started stage."""
+    """Start-up time and its parts, in seconds from the supply reaching its level, and the index of the first
+    sample of the started stage. The bias is read throughout, the common mode and the residue at each read."""
     time = column(bias_table, "time")
     supply = supply_up(time, column(bias_table, "supply"))
-    reads = np.array([sample.read_at for sample in samples])
-    bias = at(time, column(bias_table, "bias"), reads)
-    if bias[-1] <= 0:
-        raise BadData("the bias carries no current at the end of the run")
-    parts = {"bias": within_from(bias, BIAS_BAND * bias[-1]),
-             "cm": within_from([sample.cm for sample in samples], CM_BAND),
-             "converting": settled_from(samples)}
-    first = max(parts.values())
+    if len(samples) < 2:
+        raise BadData(f"the run gave {len(samples)} samples")
+    period = samples[-1].read_at - samples[-2].read_at
+    cm = within_from([sample.cm for sample in samples], CM_BAND)
+    converting = settled_from(samples)
+    first = max(cm, converting)
     if len(samples) - first < minimum:
         raise BadData(f"only {len(samples) - first} samples follow the start, not {minimum}, so no final value is known")
-    return supply, {name: samples[index].read_at - supply for name, index in parts.items()}, first
+    # a bias that settles while the supply still rises counts as settled with the supply
+    parts = {"bias": max(0.0, bias_settled(time, column(bias_table, "bias"), period) - supply),
+             "cm": samples[cm].read_at - supply, "converting": samples[converting].read_at - supply}
+    return supply, parts, first
 
 
 def main(argv=None):

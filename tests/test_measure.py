@@ -350,14 +350,21 @@ class Startup(unittest.TestCase):
 
     def test_latest_of_bias_common_mode_and_residue(self):
         errors = [0.2, 3e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
-        for bias_sample, cm_sample in ((5, 3), (3, 5)):
+        for cm_sample in (1, 5):
             levels = [0.3] * cm_sample + [0.6] * (len(self.inputs) - cm_sample)
             samples = residue.extract(stage_table(self.inputs, errors, levels=levels), VDD, VREF)
-            supply, parts, first = startup.start(samples, self.bias_table(bias_sample * PERIOD + 60e-9), 3)
+            supply, parts, first = startup.start(samples, self.bias_table(350e-9), 3)
             self.assertAlmostEqual(supply, 199.8e-9, delta=1e-9)
-            self.assertEqual(first, 5)
-            self.assertAlmostEqual(max(parts.values()), 5 * PERIOD + 92.5e-9 - supply, delta=1e-9)
+            self.assertEqual(first, max(cm_sample, 2))
+            self.assertAlmostEqual(parts["bias"], 350e-9 - supply, delta=1.1e-9)
+            self.assertAlmostEqual(parts["cm"], cm_sample * PERIOD + 92.5e-9 - supply, delta=1e-9)
             self.assertAlmostEqual(parts["converting"], 2 * PERIOD + 92.5e-9 - supply, delta=1e-9)
+        samples = residue.extract(stage_table(self.inputs, errors), VDD, VREF)
+        late = self.bias_table(780e-9)
+        self.assertAlmostEqual(startup.start(samples, late, 3)[1]["bias"], 780e-9 - 199.8e-9, delta=1.1e-9)
+        late["bias"][-1] = 0.2
+        with self.assertRaises(BadData):
+            startup.start(samples, late, 3)
 
     def test_printed_figures(self):
         errors = [0.2, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
@@ -370,6 +377,7 @@ class Startup(unittest.TestCase):
             self.assertEqual(code, 0)
             self.assertEqual(figures["converting_samples"], 5)
             self.assertAlmostEqual(figures["start_us"], 0.4925 - 0.1998, places=3)
+            self.assertAlmostEqual(figures["bias_settled_us"], 0.0, delta=0.002)
             figures, code = printed(startup.main, [str(data), *STAGE, "--samples", "6", "--bias", str(bias)])
             self.assertEqual(code, 2)
             figures, code = printed(startup.main, [str(data), *STAGE, "--samples", "3", "--bias", str(Path(folder) / "absent")])
