@@ -105,8 +105,11 @@ def check_run(log_path, point, root=ROOT):
 
 
 def read_state(path):
+    return read_state_text(Path(path).read_text(), path)
+
+
+def read_state_text(text, path="state"):
     """The point, the stamp and the nodes of a state file."""
-    text = Path(path).read_text()
     point = re.search(r"(?m)^\* point (\S+) (\S+) (\S+) V (\S+) C (\S+)$", text)
     number = re.search(r"(?m)^\.csparam state_stamp = (\d+)$", text)
     if not point or not number:

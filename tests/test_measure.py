@@ -16,6 +16,7 @@ from measure.waveforms import BadData, crossings, read_table
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import blocksim  # noqa: E402
+import settle  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 VDD, VREFP, VREFN = 1.2, 0.85, 0.35
@@ -555,6 +556,29 @@ class SettledState(unittest.TestCase):
         with mock.patch.dict(os.environ, {"SIGNOFF_VDD": "high"}):
             with self.assertRaises(BadData):
                 state.point_from_environment()
+
+
+class SettleFiles(unittest.TestCase):
+    points = [state.Point("ss_cold", "ss_cold", "ss", 1.08, -20.0), state.Point("ss_hot", "ss_hot", "ss", 1.08, 85.0)]
+
+    def test_pick_by_supply_temperature_and_mode(self):
+        text = settle.pick_file(self.points, "_core")
+        self.assertIn(".if (abs(vdd - 1.08) < 0.001 && abs(state_temp - (-20)) < 0.01 && fast == 0)\n"
+                      ".include $ROOT/benches/states/ss_cold_core.ic\n", text)
+        self.assertIn(".elseif (abs(vdd - 1.08) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0)\n"
+                      ".include $ROOT/benches/states/ss_hot_core.ic\n", text)
+        self.assertIn(".else\n.csparam state_stamp = -1\n.endif", text)
+
+    def test_state_keeps_only_slow_nodes_of_the_circuit(self):
+        values = {"xstage.xcore.xp": 0.6, "xstage.xcore.xsample_p.discharge": 1.0, "xstage.xcore.gone": 0.5,
+                  "xstage.xdrive.p1": 1.2, "outp": 0.59, "next_csp": 0.61}
+        nodes = {"xcore.xp", "xcore.xsample_p.discharge", "xdrive.p1", "outp", "next_csp"}
+        text = settle.state_file(self.points[0], 1e-6, values, nodes, {"next_csp"}, lambda node: node.removeprefix("xstage."),
+                                 {"clocked_sample_xp": 0.6}, 123456, "0123456789abcdef")
+        self.assertEqual(state.read_state_text(text)[0], self.points[0])
+        self.assertEqual(sorted(line for line in text.split("\n") if line.startswith(".ic")),
+                         [".ic v(outp)=0.590000", ".ic v(xcore.xp)=0.600000"])
+        self.assertIn(".csparam state_stamp = 123456\n.csparam clocked_sample_xp = 0.600000", text)
 
 
 class LoopSign(unittest.TestCase):
