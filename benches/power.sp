@@ -3,8 +3,11 @@ power: supply power over whole samples while converting a full-scale sine at 10 
 .param sample={40*tick}
 .include $ROOT/benches/stage_settled.sp
 
-vinput_p sigp 0 sin({vcm} 0.25 {1/(4.5*sample)} 0 0 0)
-vinput_n sign 0 sin({vcm} -0.25 {1/(4.5*sample)} 0 0 0)
+* the sine peaks midway between the first two sampling instants, so that the warm-up sample and the first
+* judged one hold the same residue, and with it the same output common mode
+.param peak={19*tick + sample/2}
+vinput_p sigp 0 sin({vcm} 0.25 {1/(4.5*sample)} 0 0 {90 - 360*peak/(4.5*sample)})
+vinput_n sign 0 sin({vcm} -0.25 {1/(4.5*sample)} 0 0 {90 - 360*peak/(4.5*sample)})
 
 .save i(vsupply) v(vdd)
 .tran 0.5n {tick + 4*sample}
