@@ -1,6 +1,6 @@
 .control
 * three clocked samples; the small-signal analyses hold the levels of the last one at the end of each phase,
-* just before p1e and p2e fall
+* 0.2 ns before its p1e falls at 248.5 ns and its p2e at 298.5 ns
 tran 0.5n 300n
 let boot_main_p = v(xcore.xsample_p.top) - v(xcore.xsample_p.bottom)
 let boot_main_n = v(xcore.xsample_n.top) - v(xcore.xsample_n.bottom)
