@@ -5,6 +5,9 @@ recovery: the stage clocked with rst_n high and no init, from x and out at 0 V, 
 .include $ROOT/benches/stage_fixture.sp
 .model phase_gen_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/phase_gen_settled.vvp"] delay=150p
 
+* a 1 Tohm shunt on every node lets the operating point from the rails converge at ss_cold
+.option rshunt=1e12
+
 * supply on and reset released before the first clock edge, so no init sample runs
 vsupply supply 0 {vdd}
 vreset reset 0 pwl(0 0 {tick/2} 0 {tick/2+100p} {vdd})

@@ -21,5 +21,6 @@ The bench now runs to 5.2 us, past the specification's 5 us, and counts from the
 The start is the latest of three moments: the bias current (the drop across the constant-gm resistor)
 within 1% of its final value, the output common mode at the read instant within 5 mV of its final value,
 and the first of the samples that all convert within 1 mV. At tt the bias settles with the supply, and the
-common mode and the residue at the first sample after init, so the figure is 1.9955 us on the schematic.
-It cannot fall below the release of rst_n, 300 ns after the supply, plus the 16 init samples.
+common mode and the residue at the first sample after init, so the figure is 1.9955 us. At ss_cold the
+common mode needs four more samples and the figure is 2.3956 us. Both are from the schematic. The figure
+cannot fall below the release of rst_n, 300 ns after the supply, plus the 16 init samples.
