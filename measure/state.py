@@ -96,6 +96,9 @@ def check_run(log_path, point, root=ROOT):
         text = Path(log_path).read_text(errors="replace")
     except OSError as error:
         raise BadData(f"cannot read {log_path}: {error.strerror}") from None
+    gone = re.search(r"IC on non-existent node - (\S+)", text)
+    if gone:
+        raise BadData(f"the settled state names {gone[1]}, which the circuit no longer has; run make settle")
     expected = stamp(netlist_hash(root), point.text())
     found = loaded_stamp(text)
     if found != expected:

@@ -542,7 +542,8 @@ class SettledState(unittest.TestCase):
                           state.Point("tt", "tt", "tt", 1.2, 27.0, "fast")):
                 with self.assertRaises(BadData):
                     state.check_run(log, other, root)
-            for text in ("Circuit: case\n", f"state_stamp = {number}\nstate_stamp = {number}\n", "state_stamp = x1\n"):
+            for text in ("Circuit: case\n", f"state_stamp = {number}\nstate_stamp = {number}\n", "state_stamp = x1\n",
+                         f"Warning : IC on non-existent node - xcore.gone, ignored\nstate_stamp = {number}\n"):
                 log.write_text(text)
                 with self.assertRaises(BadData):
                     state.check_run(log, point, root)
