@@ -92,12 +92,15 @@ def main():
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample; 0 runs without mismatch")
     parser.add_argument("--out", type=Path, help="run folder (default build/blocksim/DECK/CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE after the corner's")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
     parser.add_argument("--quiet", action="store_true")
     args = parser.parse_args()
 
     known = corners()
     if args.corner not in known:
         sys.exit(f"blocksim: unknown corner {args.corner}; known: {', '.join(known)}")
+    if args.temp is not None:
+        known[args.corner] = dict(known[args.corner], temp=args.temp)
     deck = args.deck.resolve()
     out = args.out or ROOT / "build/blocksim" / deck.stem / (args.corner + (f"_s{args.seed}" if args.seed else ""))
     out.mkdir(parents=True, exist_ok=True)
@@ -116,7 +119,7 @@ def main():
     text = (out / "run.log").read_text(errors="replace")
     if not args.quiet:
         sys.stdout.write(text)
-    bad = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", text)
+    bad = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|IC on non-existent node", text)
     if done.returncode or bad:
         sys.exit(f"blocksim: ngspice failed in {out} ({bad[0] if bad else 'exit ' + str(done.returncode)})")
 
