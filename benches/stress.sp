@@ -1,16 +1,22 @@
-stress: every device through power-up with +FS held, init, full-scale steps and a near-Nyquist sine
+stress: every device through power-up with +FS held, init, full-scale steps, a reset in mid-amplify and a near-Nyquist sine
 .param tick=2.5n fast=0
 .param sample={40*tick}
 .param release=300n
 .param steps={release + 16*sample + tick - 25n}
+.param pulse={release + 19*sample + 30.5*tick}
 .param sine={steps + 4*sample}
+.param reinit_end={pulse + 4.5*tick + 16*sample - tick}
 .include $ROOT/benches/stage_fixture.sp
 .model phase_gen_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/phase_gen.vvp"] delay=150p
 
+* reset released on a clock edge, then pulsed low for four ticks in the amplify phase of the fourth
+* full-scale step. the pulse ends half a tick before a clock edge, which starts the second init
 vsupply supply 0 pwl(0 0 200n {vdd})
-vreset reset 0 pwl(0 0 {release} 0 {release+100p} {vdd})
+vreset reset 0 pwl(0 0 {release} 0 {release+100p} {vdd}
++ {pulse} {vdd} {pulse+100p} 0 {pulse+4*tick} 0 {pulse+4*tick+100p} {vdd})
 
-* +FS through power-up and init, four full-scale steps, then mid-scale plus a near-Nyquist sine
+* +FS through power-up and init, four full-scale steps, then mid-scale plus a near-Nyquist sine through the
+* second init and four samples beyond it
 vinput_p steps_p 0 pwl(0 {vcm+0.25}
 + {steps} {vcm+0.25} {steps+1n} {vcm-0.25}
 + {steps+sample} {vcm-0.25} {steps+sample+1n} {vcm+0.25}
@@ -26,13 +32,21 @@ vinput_n steps_n 0 pwl(0 {vcm-0.25}
 vsine_p sigp steps_p sin(0 0.225 {31/(64*sample)} {sine})
 vsine_n sign steps_n sin(0 -0.225 {31/(64*sample)} {sine})
 
-.tran 0.5n {sine + 4*sample}
+.tran 0.5n {reinit_end + tick + 4*sample}
 .include $ROOT/build/stress_save.sp
 
+* the second run, with the offset reversed, ends after the first sample that follows init
+.csparam second_stop={release + 17*sample + 2*tick}
+
 .control
-* 10 mV of offset on one input device, so that the outputs rail apart while x is tied in init
+* 10 mV of offset on one input device, each sign in turn, so that an ota left open loop would rail its outputs
 alter @n.xstage.xcore.xota.xm1a.nsg13_lv_nmos[delvto] = 0.01
 run
+write stress.raw
+alter @n.xstage.xcore.xota.xm1a.nsg13_lv_nmos[delvto] = -0.01
+set appendwrite
+set stop = "$&second_stop"
+tran 0.5n $stop
 write stress.raw
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt sampler vin csb cfb x out mid p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss
+.subckt sampler vin csb cfb x out out_cross mid p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss
 
 * input switches
 xsample_s csb gate vin vss sg13_lv_nmos w=28u l=0.13u ng=8 $ 54 ohm at ss_hot with vgs near 0.97 v
@@ -26,6 +26,11 @@ xanchor_delay p1_b anchor vss rhigh w=0.5u l=8u $ about 0.3 ns with the xanchor 
 
 * early switch
 xearly x early_gate out vss sg13_lv_nmos w=11u l=0.13u ng=2 $ 130 ohm at ss_cold, ng=2 keeps the x side small
+
+* early switch copy
+* always off, from x to the other side's output and drawn mirrored beside xearly, so that the drain-to-source
+* capacitance of xearly cancels in the differential residue
+xearly_copy x vss out_cross vss sg13_lv_nmos w=11u l=0.13u ng=2 $ same as xearly
 
 * early bootstrap
 * xeload shares the boost, which holds vgs near 1.10 v at ff_cold and 0.92 v at ss_cold
@@ -64,9 +69,11 @@ xfdischarge flip_discharge p2_b vss vss sg13_lv_nmos w=2u l=0.13u $ gate fall wi
 xfanchor flip_bottom flip_anchor vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ holds the plate while the gate charges
 xfanchor_delay p2_b flip_anchor vss rhigh w=0.5u l=8u $ about 0.3 ns with the xfanchor gate
 
-* init tie
+* init ties
 xtie_n x init mid vss sg13_lv_nmos w=1u l=0.13u $ small, only lifts x from vss over the init samples
 xtie_p x init_b mid vdd sg13_lv_pmos w=1u l=0.13u $ matches xtie_n
+xtie_out_n out init mid vss sg13_lv_nmos w=4u l=0.13u $ returns out to mid within p2 after the flip switch shares cf
+xtie_out_p out init_b mid vdd sg13_lv_pmos w=4u l=0.13u $ matches xtie_out_n
 
 * wire loads
 * plate-to-substrate loads of the capacitor array are carried here, since the array has no substrate port

@@ -15,10 +15,11 @@ module phase_gen #(
 );
 
   localparam int COUNT_BITS = INIT_SAMPLES > 0 ? $clog2(INIT_SAMPLES + 1) : 1;
+  localparam bit SETTLED = INIT_SAMPLES == 0;
 
   logic [5:0] tick, tick_next, last, half;
   logic [COUNT_BITS-1:0] init_left, init_left_next;
-  logic wrap, in_init, in_init_next, next_is_init;
+  logic wrap, in_init, in_init_next, next_is_init, p1e_lead;
 
   // sample length N is 40 ticks, or 20 in fast mode
   always_comb begin
@@ -37,20 +38,23 @@ module phase_gen #(
       if (init_left != '0) init_left_next = init_left - 1'b1;
     end
     next_is_init = init_left_next != '0;
+    p1e_lead = tick_next == last && !next_is_init;
   end
 
   // every output is a register, so phases switch on one edge with no glitch
+  // the settled build holds reset as tick N - 1 of a running sample, with p1e high and no init, because its
+  // benches start from the state at the end of amplify and must see a normal first sample
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       tick <= 6'd63;
       init_left <= COUNT_BITS'(INIT_SAMPLES);
-      in_init <= 1'b1;
+      in_init <= !SETTLED;
       p1 <= 1'b0;
-      p1e <= 1'b0;
+      p1e <= SETTLED;
       p2 <= 1'b0;
       p2e <= 1'b0;
       latch <= 1'b0;
-      init <= 1'b1;
+      init <= !SETTLED;
     end else begin
       tick <= tick_next;
       init_left <= init_left_next;
@@ -60,9 +64,10 @@ module phase_gen #(
       p2e <= tick_next >= half && tick_next <= last - 6'd2;
       latch <= tick_next >= half - 6'd2 && tick_next <= last - 6'd1;
       // p1e closes in the gap after p2, once the residue has been read
-      p1e <= (tick_next == last && !next_is_init) || (tick_next <= half - 6'd3 && !in_init_next);
-      // the x tie opens with p1, so the flip-around loop settles the outputs before the first p1e
-      init <= in_init_next && tick_next <= half - 6'd2;
+      p1e <= p1e_lead || (tick_next <= half - 6'd3 && !in_init_next);
+      // init covers whole samples and hands over to the first p1e on tick N - 1 of the last one, so the ties
+      // open as the reset loop closes and the ota is never left open loop
+      init <= in_init_next && !p1e_lead;
     end
   end
 
