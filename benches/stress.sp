@@ -16,7 +16,7 @@ vreset reset 0 pwl(0 0 {release} 0 {release+100p} {vdd}
 + {pulse} {vdd} {pulse+100p} 0 {pulse+4*tick} 0 {pulse+4*tick+100p} {vdd})
 
 * +FS through power-up and init, four full-scale steps, then mid-scale plus a near-Nyquist sine through the
-* second init and four samples beyond it
+* second init and two samples beyond it
 vinput_p steps_p 0 pwl(0 {vcm+0.25}
 + {steps} {vcm+0.25} {steps+1n} {vcm-0.25}
 + {steps+sample} {vcm-0.25} {steps+sample+1n} {vcm+0.25}
@@ -32,21 +32,33 @@ vinput_n steps_n 0 pwl(0 {vcm-0.25}
 vsine_p sigp steps_p sin(0 0.225 {31/(64*sample)} {sine})
 vsine_n sign steps_n sin(0 -0.225 {31/(64*sample)} {sine})
 
-.tran 0.5n {reinit_end + tick + 4*sample}
+.param record={reinit_end + tick + 2*sample}
+.param first_record={release + 17*sample + 2*tick}
+.tran 0.5n {record}
 .include $ROOT/build/stress_save.sp
 
-* the second run, with the offset reversed, ends after the first sample that follows init
-.csparam second_stop={release + 17*sample + 2*tick}
+.csparam first_record={first_record}
 
 .control
-* 10 mV of offset on one input device, each sign in turn, so that an ota left open loop would rail its outputs
-alter @n.xstage.xcore.xota.xm1a.nsg13_lv_nmos[delvto] = 0.01
-run
-write stress.raw
-alter @n.xstage.xcore.xota.xm1a.nsg13_lv_nmos[delvto] = -0.01
-set appendwrite
-set stop = "$&second_stop"
-tran 0.5n $stop
-write stress.raw
+* 10 mV of offset on one input device, +10 mV over the whole record and -10 mV from power-up to the first
+* sample after init. the phase generator's co-simulation runs once in a process, so the -10 mV run is this deck
+* again in a second ngspice, with the variable minus set, and its plot is appended to the same raw file. each
+* plot carries its offset as a vector, by which the stress search names it
+if $?minus
+  alter @n.xstage.xcore.xota.xm1a.nsg13_lv_nmos[delvto] = -0.01
+  set stop = "$&first_record"
+  tran 0.5n $stop
+  let offset = time*0 - 0.01
+  write stress_minus.raw
+else
+  alter @n.xstage.xcore.xota.xm1a.nsg13_lv_nmos[delvto] = 0.01
+  run
+  let offset = time*0 + 0.01
+  write stress.raw
+  shell ngspice -b -D minus run.sp -o run_minus.log
+  load stress_minus.raw
+  set appendwrite
+  write stress.raw
+end
 .endc
 .end

@@ -93,6 +93,16 @@ def init_ends(vectors, init, outputs):
     return found
 
 
+def offset_name(vectors):
+    """plus or minus, from the sign of the offset vector that the deck writes with each run."""
+    offset = vectors.get("offset")
+    if offset is None or not len(offset):
+        raise BadData("a run carries no offset vector")
+    if offset[0] == 0:
+        raise BadData("a run has no offset")
+    return "plus" if offset[0] > 0 else "minus"
+
+
 def plots(path):
     """Vectors of every plot of an ngspice raw file, in the order they were written."""
     try:
@@ -129,7 +139,6 @@ def main(argv=None):
     parser.add_argument("raw", help="raw file with one plot for each run, every terminal node saved")
     parser.add_argument("--list", type=int, default=5, help="worst devices to print")
     parser.add_argument("--under", help="only devices inside this instance, such as the stage under test")
-    parser.add_argument("--runs", nargs="+", default=["plus", "minus"], help="name of each plot, in order (the sign of the ota offset)")
     parser.add_argument("--init", default="xstage.init", help="node of the init phase")
     parser.add_argument("--outputs", nargs=2, default=["outp", "outn"])
     args = parser.parse_args(argv)
@@ -138,10 +147,11 @@ def main(argv=None):
         if args.under:
             devices = inside(devices, args.under)
         runs = plots(args.raw)
-        if len(runs) != len(args.runs):
-            raise BadData(f"{args.raw} holds {len(runs)} runs where {len(args.runs)} ({', '.join(args.runs)}) were expected")
+        names = [offset_name(vectors) for vectors in runs]
+        if sorted(names) != ["minus", "plus"]:
+            raise BadData(f"{args.raw} holds runs with offsets {', '.join(names)}, where one of each sign is needed")
         found, early, ends = [], {"x": [], "out": []}, []
-        for name, vectors in zip(args.runs, runs):
+        for name, vectors in zip(names, runs):
             found += [(volts, path, pair, moment, name) for volts, path, pair, moment in peaks(devices, vectors)]
             for side, (volts, path, moment) in early_peaks(devices, vectors).items():
                 early[side].append((volts, path, moment, name))

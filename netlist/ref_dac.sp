@@ -1,9 +1,22 @@
-.subckt ref_dac csp csn vrefp vrefn hi lo p2 p2_b vdd vss
+.subckt ref_dac csp csn vrefp vrefn hi lo p2 vdd vss
 * decision decode
-* hi wins if both decisions are high, so the two references are never shorted
-xd1 pos_b hi p2 vdd vss sg13g2_nand2_1 $ d = +1 in p2 when hi
-xd2 neg_b hi lo p2 vdd vss sg13g2_nand3b_1 $ d = -1 in p2 when lo and not hi
-xd3 zero p2_b hi lo vdd vss sg13g2_nor3_1 $ d = 0 in p2 when neither
+* each gate has two inputs, with p2 on the device next to the output. a middle device in a three-high stack
+* left a node that the p2 edges pumped 0.15 v past the supply while the device beside it was on
+xd1 zero_level hi lo vdd vss sg13g2_nor2_1 $ neither decision
+xd2 neg_level hi lo vdd vss sg13g2_nor2b_1 $ lo and not hi, so the two references are never shorted
+xd3 pos_b p2_soft hi vdd vss sg13g2_nand2_1 $ d = +1 in p2
+xd4 neg_b p2_soft neg_level vdd vss sg13g2_nand2_1 $ d = -1 in p2
+xd5 zero p2_soft zero_level vdd vss sg13g2_and2_1 $ d = 0 in p2
+
+* edge softening
+* the decode nodes carry only a few gates, and the sharp edges of p2 and of the comparator latches coupled them
+* 0.05 to 0.09 v past the rails through the cells' own gate-drain overlap
+xr_p2 p2 p2_soft vss rppd w=0.5u l=12u $ 6 kohm, with xc_p2 an edge near 200 ps
+xc_p2 p2_soft vss cap_cmim w=3.65u l=3.65u $ 20 ff, so the decode's own kicks move p2_soft little
+xc_hi hi vss cap_cmim w=7.3u l=7.3u $ 80 ff, holds the latch's dip on hi under 20 mv
+xc_lo lo vss cap_cmim w=7.3u l=7.3u $ as xc_hi
+xc_zero zero_level vss cap_cmim w=3.2u l=3.2u $ 15 ff
+xc_neg neg_level vss cap_cmim w=3.2u l=3.2u $ 15 ff
 
 * gate drivers
 xg1 pos_n pos_b vdd vss sg13g2_inv_4 $ 200 ff of nmos gate

@@ -7,7 +7,7 @@ xcore vinp vinn csp csn th_mid outp outn vrefp vrefn p1 p1_b p1e p1e_b p2 p2_b i
 xladder vrefp vrefn th_hi th_mid th_lo vss ladder
 xcompare_hi vinp vinn th_hi th_lo latch code_hi high_b vdd vss comparator
 xcompare_lo vinp vinn th_lo th_hi latch low_b code_lo vdd vss comparator
-xdac csp csn vrefp vrefn code_hi code_lo p2 p2_b vdd vss ref_dac
+xdac csp csn vrefp vrefn code_hi code_lo p2 vdd vss ref_dac
 
 * phases
 xdrive p1_d p1e_d p2_d p2e_d latch_d init_d p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch init init_b vdd vss phase_driver

@@ -1,4 +1,4 @@
-.subckt sampler vin csb cfb x out out_cross mid p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss
+.subckt sampler vin csb cfb x out out_cross mid vrefp vrefn p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss
 
 * input switches
 xsample_s csb gate vin vss sg13_lv_nmos w=28u l=0.13u ng=8 $ 54 ohm at ss_hot with vgs near 0.97 v
@@ -70,10 +70,15 @@ xfanchor flip_bottom flip_anchor vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ holds 
 xfanchor_delay p2_b flip_anchor vss rhigh w=0.5u l=8u $ about 0.3 ns with the xfanchor gate
 
 * init ties
+* x goes to the ladder's mid tap. out goes to its own divider between the references, because in init out
+* still feeds the plates of the flip and next-stage bootstraps, about 10 ua a side, which dragged the mid
+* tap, with 44 kohm behind it, down to 0.26 v
 xtie_n x init mid vss sg13_lv_nmos w=1u l=0.13u $ small, only lifts x from vss over the init samples
 xtie_p x init_b mid vdd sg13_lv_pmos w=1u l=0.13u $ matches xtie_n
-xtie_out_n out init mid vss sg13_lv_nmos w=4u l=0.13u $ returns out to mid within p2 after the flip switch shares cf
-xtie_out_p out init_b mid vdd sg13_lv_pmos w=4u l=0.13u $ matches xtie_out_n
+xtie_high tie_high init_b vrefp vdd sg13_lv_pmos w=4u l=0.13u $ 0.85 v of drive at every corner
+xtie_low tie_low init vrefn vss sg13_lv_nmos w=2u l=0.13u $ 0.73 v of drive at ss_cold
+xtie_rhigh tie_high out vss rppd w=1u l=8u $ 2 kohm, 1 kohm source for out with 0.13 ma from the references in init only
+xtie_rlow tie_low out vss rppd w=1u l=8u $ matches xtie_rhigh
 
 * wire loads
 * plate-to-substrate loads of the capacitor array are carried here, since the array has no substrate port

@@ -24,11 +24,11 @@ def plot_bytes(vectors):
     return ("\n".join(head) + "\nBinary:\n").encode() + data
 
 
-def stage(gate_x=(1.0, 1.0), gate_out=(0.9, 0.9), outputs=(0.6, 0.6), fall=100e-9):
+def stage(gate_x=(1.0, 1.0), gate_out=(0.9, 0.9), outputs=(0.6, 0.6), fall=100e-9, offset=0.01):
     """One run of the case: init falls at the given time, each early gate peaks late at the given height above
     its x and its out, and the outputs hold the given levels until init falls, then swap."""
     vectors = {"time": TIME, "v(xstage.mid)": np.full(TIME.size, 0.6),
-               "v(xstage.init)": np.where(TIME < fall, VDD, 0.0)}
+               "v(xstage.init)": np.where(TIME < fall, VDD, 0.0), "offset": np.full(TIME.size, offset)}
     for side, above_x, above_out, level, other in (("p", gate_x[0], gate_out[0], outputs[0], outputs[1]),
                                                    ("n", gate_x[1], gate_out[1], outputs[1], outputs[0])):
         vectors[f"v(out{side})"] = np.where(TIME < fall, level, other)
@@ -64,7 +64,7 @@ class Worst(unittest.TestCase):
 
     def test_figures_in_both_orders(self):
         for gate_x in ((1.31, 1.22), (1.22, 1.31)):
-            code, figures, text = run(stage(gate_x=gate_x), stage())
+            code, figures, text = run(stage(gate_x=gate_x), stage(offset=-0.01))
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["peak_gate_v"], 1.31, places=6)
             self.assertAlmostEqual(figures["early_gate_x_v"], 1.31, places=6)
@@ -73,13 +73,13 @@ class Worst(unittest.TestCase):
 
     def test_gate_to_out_apart_from_gate_to_x(self):
         for gate_out in ((1.12, 0.95), (0.95, 1.12)):
-            code, figures, _ = run(stage(gate_x=(1.2, 1.2), gate_out=gate_out), stage())
+            code, figures, _ = run(stage(gate_x=(1.2, 1.2), gate_out=gate_out), stage(offset=-0.01))
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["early_gate_x_v"], 1.2, places=6)
             self.assertAlmostEqual(figures["early_gate_out_v"], 1.12, places=6)
 
     def test_worst_of_the_second_run(self):
-        code, figures, text = run(stage(), stage(gate_x=(1.0, 1.33)))
+        code, figures, text = run(stage(), stage(gate_x=(1.0, 1.33), offset=-0.01))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["peak_gate_v"], 1.33, places=6)
         self.assertIn("offset minus", text.splitlines()[0])
@@ -97,7 +97,7 @@ class PowerUp(unittest.TestCase):
         vectors = stage()
         vectors["v(xstage.init)"] = vectors["v(xstage.init)"].copy()
         vectors["v(xstage.init)"][0] = 0.2 + 1.37
-        code, figures, text = run(vectors, stage())
+        code, figures, text = run(vectors, stage(offset=-0.01))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["peak_gate_v"], 1.37, places=6)
         self.assertIn("xtie vgd 1.3700 V at 0.00 ns", text)
@@ -105,7 +105,7 @@ class PowerUp(unittest.TestCase):
 
 class InitEnd(unittest.TestCase):
     def test_outputs_before_the_fall_of_init(self):
-        code, figures, _ = run(stage(outputs=(0.61, 0.58)), stage(outputs=(0.57, 0.64), fall=60e-9))
+        code, figures, _ = run(stage(outputs=(0.57, 0.64), fall=60e-9, offset=-0.01), stage(outputs=(0.61, 0.58)))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["init1_outp_plus_v"], 0.61, places=4)
         self.assertAlmostEqual(figures["init1_outn_plus_v"], 0.58, places=4)
@@ -121,7 +121,7 @@ class InitEnd(unittest.TestCase):
         self.assertAlmostEqual(ends[1][1][1], 0.61, places=6)
 
     def test_record_without_an_end_of_init_fails(self):
-        code, _, _ = run(stage(fall=1.0), stage())
+        code, _, _ = run(stage(fall=1.0), stage(offset=-0.01))
         self.assertEqual(code, 2)
 
 
@@ -134,7 +134,7 @@ class BadRaw(unittest.TestCase):
             stress.plots("/nonexistent/stress.raw")
 
     def test_garbled_raw_fails(self):
-        whole = plot_bytes(stage()) + plot_bytes(stage())
+        whole = plot_bytes(stage()) + plot_bytes(stage(offset=-0.01))
         for damaged in (whole[:-16], b"not a raw file\n", whole.replace(b"No. Points", b"No. Pints", 1), b""):
             with tempfile.TemporaryDirectory() as folder:
                 raw = Path(folder) / "stress.raw"
@@ -146,6 +146,17 @@ class BadRaw(unittest.TestCase):
 
     def test_one_run_where_two_are_expected_fails(self):
         code, _, _ = run(stage())
+        self.assertEqual(code, 2)
+
+    def test_two_runs_of_one_sign_fail(self):
+        for offset in (0.01, -0.01):
+            code, _, _ = run(stage(offset=offset), stage(offset=offset))
+            self.assertEqual(code, 2)
+
+    def test_run_without_its_offset_fails(self):
+        vectors = stage()
+        del vectors["offset"]
+        code, _, _ = run(vectors, stage(offset=-0.01))
         self.assertEqual(code, 2)
 
     def test_plots_in_order(self):
@@ -161,7 +172,7 @@ class BadRaw(unittest.TestCase):
     def test_node_never_saved_fails(self):
         vectors = stage()
         del vectors["v(xstage.xn)"]
-        code, _, _ = run(vectors, stage())
+        code, _, _ = run(vectors, stage(offset=-0.01))
         self.assertEqual(code, 2)
 
 

@@ -10,7 +10,6 @@ rsup supply vdd_dac 1
 vhi hi 0 0
 vlo lo 0 0
 vp2 p2 0 {vdd}
-vp2b p2_b 0 0
 
 * test voltages
 * both ends of every switch follow vcommon, and each plate sits 1 mV above its reference.
@@ -25,7 +24,7 @@ eplate_n plate_n 0 common 0 1
 vgap_n plate_n gap_n 1m
 vmeas_n gap_n csn 0
 
-xdac csp csn vrefp vrefn hi lo p2 p2_b vdd_dac 0 ref_dac
+xdac csp csn vrefp vrefn hi lo p2 vdd_dac 0 ref_dac
 
 .control
 * sweep index 0 is 0.35 v, 10 is 0.6 v and 20 is 0.85 v. a reference switch is judged
@@ -70,7 +69,6 @@ print ron_short_ohm ron_short_max_ohm
 
 * out of p2 every switch is open, whatever the decisions
 alter vp2 dc = 0
-alter vp2b dc = $drive
 alter vgap_n dc = 1m
 alter vhi dc = $drive
 dc vcommon 0.35 0.85 0.025

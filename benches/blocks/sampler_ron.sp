@@ -40,7 +40,7 @@ vmeas_f cfb signal dc 5m
 vmeas_x x signal dc 5m
 vmeas_out signal out dc 0
 
-xsampler vin csb cfb x out out mid p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss sampler
+xsampler vin csb cfb x out out mid refp refn p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss sampler
 
 .control
 tran 20p 810n 0 50p

@@ -44,8 +44,8 @@ xoutn_high vdd outn vss rhigh w=2u l=3u
 xoutn_low outn vss vss rhigh w=2u l=3u
 xoutn_next outn vss cap_cmim w=14u l=14u
 
-xpos inp csp cfp xp outp outn mid p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss sampler
-xneg inn csn cfn xn outn outp mid p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss sampler
+xpos inp csp cfp xp outp outn mid refp refn p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss sampler
+xneg inn csn cfn xn outn outp mid refp refn p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss sampler
 xcaps csp cfp xp csn cfn xn cap_array
 
 .control
@@ -88,13 +88,13 @@ set devices = ( $devices xfdischarge p2_b vss flip_discharge )
 set devices = ( $devices xfanchor flip_anchor vss flip_bottom )
 set devices = ( $devices xtie_n init mid x )
 set devices = ( $devices xtie_p init_b mid x )
-set devices = ( $devices xtie_out_n init mid out )
-set devices = ( $devices xtie_out_p init_b mid out )
+set devices = ( $devices xtie_high init_b vrefp tie_high )
+set devices = ( $devices xtie_low init vrefn tie_low )
 
 * side ports take the bench nets of each side, shared ports keep their names, the rest are internal
-set ports = ( vin csb cfb x out out_cross )
-set nets_pos = ( inp csp cfp xp outp outn )
-set nets_neg = ( inn csn cfn xn outn outp )
+set ports = ( vin csb cfb x out out_cross vrefp vrefn )
+set nets_pos = ( inp csp cfp xp outp outn refp refn )
+set nets_neg = ( inn csn cfn xn outn outp refp refn )
 set shared = ( mid p1 p1_b p1e p1e_b p2 p2_b init init_b vdd vss )
 
 let peak_gate_v = 0
