@@ -15,8 +15,11 @@ xr_p2 p2 p2_soft vss rppd w=0.5u l=12u $ 6 kohm, with xc_p2 an edge near 200 ps
 xc_p2 p2_soft vss cap_cmim w=3.65u l=3.65u $ 20 ff, so the decode's own kicks move p2_soft little
 xc_hi hi vss cap_cmim w=7.3u l=7.3u $ 80 ff, holds the latch's dip on hi under 20 mv
 xc_lo lo vss cap_cmim w=7.3u l=7.3u $ as xc_hi
-xc_zero zero_level vss cap_cmim w=3.2u l=3.2u $ 15 ff
-xc_neg neg_level vss cap_cmim w=3.2u l=3.2u $ 15 ff
+xc_zero_level zero_level vss cap_cmim w=3.2u l=3.2u $ 15 ff, softens the kick of the hi and lo edges
+xc_neg_level neg_level vss cap_cmim w=3.2u l=3.2u $ as xc_zero_level
+xc_pos_b pos_b vss cap_cmim w=3.2u l=3.2u $ 15 ff against the miller kick of xg1
+xc_neg_b neg_b vss cap_cmim w=3.2u l=3.2u $ 15 ff against the miller kick of xg3
+xc_zero zero vss cap_cmim w=3.2u l=3.2u $ 15 ff against the miller kick of xg5
 
 * gate drivers
 xg1 pos_n pos_b vdd vss sg13g2_inv_4 $ 200 ff of nmos gate

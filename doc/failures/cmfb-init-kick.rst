@@ -20,7 +20,14 @@ own switch pulls it to vrefn. The gate of xn14 is then at 0 V.
 Fix
 ---
 
-Not fixed yet. The outputs must not rail while the CMFB is clocked, which needs the flip-around loop
-closed through the p1 phases of init (a flip control apart from the CMFB's p2, or a short between the
-outputs during the x tie). Both change the ports of the sampler or the core, so the change goes
-through a design review first. The gate_stress row stays in signoff/pending until then.
+Init now lasts whole samples, ties each x and each out near 0.6 V and holds the OTA's second stage off,
+so the outputs no longer rail. The stress bench at ff_cold, on the schematic, ends init with both
+outputs at 0.571 V for either sign of offset.
+
+A smaller kick remains at the first p1 to p2 edge after release. There the next stage's input bootstrap
+and sampling capacitors take their charge from the outputs, which in init only the 1 kohm tie holds, so
+outp falls from 0.63 to 0.14 V within 0.3 ns. cmc follows through the sense capacitors from 0.17 to
+-0.11 V, the a set's bottom plate bap reaches -0.125 V, and xp3 of the CMFB sees 1.443 V from gate to
+drain at 350.67 ns (xn7 1.438 V), with either sign of offset. Later edges stay under 1.40 V, because
+cmc has settled by then. A precharge of cmc in init, or a tie node with local decoupling, would remove
+it. The gate_stress row stays in signoff/pending until then.

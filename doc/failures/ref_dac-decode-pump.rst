@@ -34,5 +34,8 @@ near 200 ps and keeps the decode's own kicks off the p2 line. The decision lines
 which holds their dips under 40 mV, and zero_level and neg_level carry 15 fF. The decisions still
 settle 3.1 ns before p2 at ss_cold. The port p2_b is no longer used and was removed.
 
-In the block bench the worst decode device is now 1.344 V at ff_cold (xd2.xp0) and 1.348 V at ss
-1.32 V and -20 C (xg6.xn0), from the schematic.
+With these changes the stress bench at ff_cold put the worst DAC device at 1.355 V (xdac.xg5, gate to
+drain, at the end of the second init), where the inverter's output edge kicked the decode output zero
+back through its gate-drain overlap. zero, pos_b and neg_b now carry 15 fF each. In the block bench the
+worst decode device is then 1.343 V at ff_cold (xd2.xp0) and 1.341 V at ss 1.32 V and -20 C (xd4.xn1),
+from the schematic.
