@@ -19,31 +19,30 @@ xmi2 fast_b fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum inverter
 xmn1 nbias pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ copy of xmc3, 10 uA
 xmn2 nf pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ fast leg
 xmn3 nbias fast_b nf vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch, small drop in series with xmn2
-xmn4 nbias nbias vss vss sg13_lv_nmos w=5u l=1u ng=1 $ tail density
+xmn4 nbias nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 1 ua/um, low enough for the tail's vdsat at ss
 
 * cmref, replica of one ota side at a sixteenth
 * xmr1 copies the first-stage load current into a load replica, xmr3 copies the second
 * stage from it, and cmref is the steered sink gate that balances that current
-xmr1 o1r nbias vss vss sg13_lv_nmos w=1.25u l=1u ng=1 $ a quarter of the tail, over 16
-xmr2 o1r o1r vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 $ one load device over 16
-xmr3 cmref o1r vdd vdd sg13_lv_pmos w=9.4u l=0.25u ng=2 $ second-stage device over 16
-xmr4 s11r nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 $ fixed sink over 16
-xmr5 s11r cmref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ steered sink over 16
-xmr6 cmref ocas s11r vss sg13_lv_nmos w=7.5u l=0.5u ng=1 $ sink cascode over 16, so xmr4 and xmr5 see the sink's drain voltage
+xmr1 o1r nbias vss vss sg13_lv_nmos w=5.62u l=1u ng=2 $ a quarter of the tail, over 16
+xmr2 o1r o1r vdd vdd sg13_lv_pmos w=5u l=0.25u ng=1 $ one load device over 16
+xmr3 cmref o1r vdd vdd sg13_lv_pmos w=13.75u l=0.25u ng=3 $ second-stage device over 16
+xmr4 s11r nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ fixed sink over 16
+xmr5 s11r cmref vss vss sg13_lv_nmos w=2.9u l=0.5u ng=1 $ steered sink over 16, widened until the output common mode sits at 0.6 v at tt
+xmr6 cmref ocas s11r vss sg13_lv_nmos w=15u l=0.5u ng=2 $ sink cascode over 16, so xmr4 and xmr5 see the sink's drain voltage
 xcr cmref vss cap_cmim w=26u l=26u $ 1 pF, holds cmref through the cmfb refresh
 
 * pcas, drop of a load plus a cascode gate
-xrpc vdd pq vss rhigh w=1u l=37u $ about 0.25 V at 5 uA, the drain room of the loads
+xrpc vdd pq vss rhigh w=1u l=34.5u $ about 0.23 V at 5 uA, the drain room of the loads
 xmq1 pcas pcas pq vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ cascode density
 xmq2 pcas ng vss vss sg13_lv_nmos w=2u l=2u ng=1 $ half of xmc1, 5 uA
 
-* ncas, a fixed drop below vdd
-xrnc vdd ncas vss rhigh w=1u l=28u $ about 0.2 V at 5 uA, tracks the first-stage output level
-xmq3 ncas ng vss vss sg13_lv_nmos w=2u l=2u ng=1 $ half of xmc1, 5 uA
+* ncas current, its level is set by the replica in the ota
+xmq3 ncas pg vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ half of xmc3, 5 uA into the ota's replica
 
 * ocas, wide-swing cascode gate of the sinks
 xmo1 ocas pg vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ half of xmc3, 5 uA
-xmo2 ocas ocas vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ narrow, about 0.2 V above a sink gate
+xmo2 ocas ocas vss vss sg13_lv_nmos w=0.5u l=1.7u ng=1 $ long, splits the sink stack's room between xm13 and the sinks
 
 * wire loads
 xwnbias nbias vss cparasitic c=10f
