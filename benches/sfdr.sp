@@ -4,8 +4,10 @@ sfdr: 0.9 Vpp differential near Nyquist, 31 cycles in 64 held samples after 4 wa
 .param fin={31/(64*sample)}
 .include $ROOT/benches/stage_settled.sp
 
-vinput_p sigp 0 sin({vcm} 0.225 {fin} 0 0 20)
-vinput_n sign 0 sin({vcm} -0.225 {fin} 0 0 20)
+* the input holds its starting level through the four warm-up samples, so that the common mode settles on one
+* residue, and the sine runs from the end of the fourth
+vinput_p sigp 0 sin({vcm} 0.225 {fin} {tick + 4*sample - 25n} 0 20)
+vinput_n sign 0 sin({vcm} -0.225 {fin} {tick + 4*sample - 25n} 0 20)
 
 .tran 0.5n {tick + 68*sample + 10n}
 .include $ROOT/benches/stage_record.sp

@@ -4,33 +4,36 @@ import numpy as np
 
 from .waveforms import BadData, at, column, crossings, read_table
 
-# the output common mode may move at most this much into the first judged sample
+# the output common mode may move at most this much between the last two samples before the first judged one
 SETTLED = 2e-3
 
 
 def settling(samples, first, count=None):
-    """The change of the output common mode at the read instant into sample `first`, and its spread over the
-    judged samples from there."""
-    if first < 1:
-        raise BadData("no sample comes before the first judged one, so the common mode cannot be seen to settle")
+    """The change of the output common mode at the read instant between the last two samples before sample
+    `first`, and its spread over the judged samples from there. The residue moves the common mode by a few mV,
+    so the bench holds one input through those two samples."""
+    if first < 2:
+        raise BadData("fewer than two samples come before the first judged one, so the common mode cannot be seen "
+                      "to settle")
     if first >= len(samples):
         raise BadData(f"the run gave {len(samples)} samples, none of them judged")
     judged = samples[first:] if count is None else samples[first:first + count]
     levels = np.array([sample.cm for sample in judged])
-    if np.isnan(levels).any() or np.isnan(samples[first - 1].cm):
+    before = samples[first - 2].cm, samples[first - 1].cm
+    if np.isnan(levels).any() or np.isnan(before).any():
         raise BadData("the record holds no output common mode")
-    return abs(judged[0].cm - samples[first - 1].cm), float(np.ptp(levels))
+    return abs(before[1] - before[0]), float(np.ptp(levels))
 
 
 def report(samples, first, count=None, name=""):
-    """Print the change into the first judged sample and the drift over the judged ones; fail where the common
-    mode had not settled within SETTLED."""
+    """Print the settling before the first judged sample and the drift over the judged ones; fail where the
+    common mode had not settled within SETTLED."""
     change, drift = settling(samples, first, count)
     print(f"cm_settle{name}_mv = {change * 1e3:.4f}")
     print(f"cm_drift{name}_mv = {drift * 1e3:.4f}")
     if change > SETTLED:
-        raise BadData(f"the output common mode moved {change * 1e3:.2f} mV into the first judged sample, more than "
-                      f"{SETTLED * 1e3:g} mV, so the judged samples start unsettled")
+        raise BadData(f"the output common mode moved {change * 1e3:.2f} mV over the last sample before the judged "
+                      f"ones, more than {SETTLED * 1e3:g} mV, so the judged samples start unsettled")
 
 
 def tail_change(table, samples, window=5e-9):

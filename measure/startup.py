@@ -83,8 +83,8 @@ def main(argv=None):
             print(f"{name}_settled_us = {value * 1e6:.4f}")
         print(f"converting_samples = {len(samples) - first}")
         print(f"start_us = {max(parts.values()) * 1e6:.4f}")
-        # the sample that starts the stage is the edge, so the samples judged settled are those after it
-        common_mode.report(samples, first + 1)
+        # the common mode must hold over the sample that starts the stage and the one after it
+        common_mode.report(samples, first + 2)
     except BadData as error:
         print(f"startup: {error}", file=sys.stderr)
         return 2

@@ -151,7 +151,7 @@ class Residue(unittest.TestCase):
             data = Path(folder) / "run.txt"
             errors = [0.0, 0.4e-3, -0.9e-3, 0.0, 0.2e-3, 0.0]
             write_table(stage_table(self.inputs, errors, tails=[0, 0, 3e-3, -4e-3, 0, 0]), data)
-            figures, code = printed(residue.main, [str(data), *STAGE, "--skip", "1", "--samples", "5", "--tail-ns", "5"])
+            figures, code = printed(residue.main, [str(data), *STAGE, "--skip", "2", "--samples", "4", "--tail-ns", "5"])
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["residue_error_mv"], 0.9, places=3)
             self.assertAlmostEqual(figures["cm_tail_mv"], 4.0, places=2)
@@ -159,7 +159,7 @@ class Residue(unittest.TestCase):
             # the first sample, left out, holds the worst error
             errors[0] = 5e-3
             write_table(stage_table(self.inputs, errors), data)
-            figures, code = printed(residue.main, [str(data), *STAGE, "--skip", "1", "--samples", "5"])
+            figures, code = printed(residue.main, [str(data), *STAGE, "--skip", "2", "--samples", "4"])
             self.assertAlmostEqual(figures["residue_error_mv"], 0.9, places=3)
 
     def test_record_without_common_mode_fails(self):
@@ -174,8 +174,9 @@ class Residue(unittest.TestCase):
             self.assertEqual(printed(residue.main, [absent, *STAGE, "--skip", "1", "--samples", "4"])[1], 2)
             data = Path(folder) / "run.txt"
             write_table(stage_table(self.inputs), data)
-            self.assertEqual(printed(residue.main, [str(data), *STAGE, "--skip", "1", "--samples", "6"])[1], 2)
-            self.assertEqual(printed(residue.main, [str(data), *STAGE, "--skip", "1", "--samples", "5"])[1], 0)
+            self.assertEqual(printed(residue.main, [str(data), *STAGE, "--skip", "2", "--samples", "5"])[1], 2)
+            self.assertEqual(printed(residue.main, [str(data), *STAGE, "--skip", "2", "--samples", "4"])[1], 0)
+            self.assertEqual(printed(residue.main, [str(data), *STAGE, "--skip", "1", "--samples", "5"])[1], 2)
             self.assertEqual(printed(residue.main, [str(data), *STAGE, "--samples", "5"])[1], 2)
 
 
@@ -253,8 +254,8 @@ class Gain(unittest.TestCase):
             data = Path(folder) / "run.txt"
             for slopes in ({-1: -0.08, 0: 0.01, 1: 0.05}, {-1: 0.05, 0: 0.01, 1: -0.08}):
                 errors = [2 * slopes[residue.ideal_code(vin)] * vin / 100 for vin in self.inputs]
-                write_table(stage_table([-0.45] + self.inputs, [0.0] + errors), data)
-                figures, code = printed(gain.main, [str(data), *STAGE, "--skip", "1", "--samples", "6"])
+                write_table(stage_table([-0.45] * 2 + self.inputs, [0.0] * 2 + errors), data)
+                figures, code = printed(gain.main, [str(data), *STAGE, "--skip", "2", "--samples", "6"])
                 self.assertEqual(code, 0)
                 self.assertAlmostEqual(figures["gain_error_pct"], 0.08, places=4)
 
@@ -402,30 +403,33 @@ class CommonMode(unittest.TestCase):
     def samples(self, levels, tails=None):
         return residue.extract(stage_table(self.inputs, levels=levels, tails=tails), VDD, VREF)
 
-    def test_settling_into_the_first_judged_sample(self):
+    def test_settling_before_the_first_judged_sample(self):
         samples = self.samples([0.63, 0.61, 0.6025, 0.6005, 0.6, 0.6011])
-        change, drift = common_mode.settling(samples, 2)
+        change, drift = common_mode.settling(samples, 3)
         self.assertAlmostEqual(change, 7.5e-3, places=9)
-        self.assertAlmostEqual(drift, 2.5e-3, places=9)
-        with self.assertRaises(BadData):
-            common_mode.report(samples, 2)
-        change, drift = common_mode.settling(samples, 4)
-        self.assertAlmostEqual(change, 0.5e-3, places=9)
         self.assertAlmostEqual(drift, 1.1e-3, places=9)
+        with self.assertRaises(BadData):
+            common_mode.report(samples, 3)
+        change, drift = common_mode.settling(samples, 5)
+        self.assertAlmostEqual(change, 0.5e-3, places=9)
+        self.assertAlmostEqual(drift, 0.0, places=9)
+        # a jump into the first judged sample, where the input changes, is not a lack of settling
+        samples = self.samples([0.6, 0.6005, 0.59, 0.59, 0.59, 0.59])
+        self.assertAlmostEqual(common_mode.settling(samples, 2)[0], 0.5e-3, places=9)
 
     def test_drift_in_both_orders(self):
         for levels in ([0.6, 0.6, 0.603, 0.601, 0.6, 0.6], [0.6, 0.6, 0.6, 0.601, 0.603, 0.6]):
-            self.assertAlmostEqual(common_mode.settling(self.samples(levels), 1)[1], 3e-3, places=9)
+            self.assertAlmostEqual(common_mode.settling(self.samples(levels), 2)[1], 3e-3, places=9)
 
     def test_no_warm_up_or_no_common_mode_fails(self):
         samples = self.samples([0.6] * 6)
         with self.assertRaises(BadData):
-            common_mode.settling(samples, 0)
+            common_mode.settling(samples, 1)
         with self.assertRaises(BadData):
             common_mode.settling(samples, 6)
         samples[3].cm = math.nan
         with self.assertRaises(BadData):
-            common_mode.settling(samples, 1)
+            common_mode.settling(samples, 2)
 
     def test_tail_of_p2_in_both_orders(self):
         table = stage_table(self.inputs, tails=[0, 2e-3, -4e-3, 3e-3, 0, 0])
@@ -439,12 +443,13 @@ class CommonMode(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             data = Path(folder) / "run.txt"
             write_table(stage_table(self.inputs, levels=[0.64, 0.6, 0.6, 0.6, 0.6, 0.6]), data)
-            figures, code = printed(common_mode.main, [str(data), *STAGE, "--skip", "1", "--samples", "5"])
+            figures, code = printed(common_mode.main, [str(data), *STAGE, "--skip", "2", "--samples", "4"])
             self.assertEqual(code, 2)
             self.assertAlmostEqual(figures["cm_settle_mv"], 40.0, places=3)
-            figures, code = printed(common_mode.main, [str(data), *STAGE, "--skip", "2", "--samples", "4"])
+            figures, code = printed(common_mode.main, [str(data), *STAGE, "--skip", "3", "--samples", "3"])
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["cm_drift_mv"], 0.0, places=6)
+            self.assertEqual(printed(common_mode.main, [str(data), *STAGE, "--skip", "1", "--samples", "5"])[1], 2)
 
 
 class Recovery(unittest.TestCase):
