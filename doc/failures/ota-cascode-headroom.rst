@@ -4,9 +4,9 @@ Cascode and sink headroom at the slow corners
 What failed
 -----------
 
-ncas was a fixed drop of about 0.18 V below VDD. At ss_cold the NMOS cascode xm3a had 18 mV of
-VDS above VDSsat and the steered sink xm12a 11 mV, and the cascode reached negative VDS at each
-reset edge. Figures are from the schematic, in the first cut's stage benches at ss_cold.
+ncas was a fixed drop of about 0.18 V below VDD. At ss_cold the NMOS cascode xm3a had 18 mV of VDS
+above VDSsat and the steered sink xm12a 11 mV, and the cascode reached negative VDS at each reset
+edge. Figures are from the schematic, in the first cut's stage benches at ss_cold.
 
 Cause
 -----
@@ -21,11 +21,11 @@ Fix
 ncas now comes from a replica in the OTA. The bias block feeds 5 uA into a copy of the cascode
 (xmca) standing on a long device in triode (xmcb) whose source is the tail, so ncas follows the
 input common mode, the pair's gate-source voltage and the cascode's own. The rest of the room came
-from the sizes: the nbias density is halved, so the tail's VDSsat falls; the cascode is 96 um by
-0.5 um; the loads are 80 um wide, which lifts o1; and ocas is raised to share the sink stack's room.
+from the sizes: the nbias density is halved, so the tail's VDSsat falls; the cascode is 96 um by 0.5
+um; the loads are 80 um wide, which lifts o1; and ocas is raised to share the sink stack's room.
 
-The ota_headroom block bench reads the clocked stage at the end of p1 and of p2, with the outputs
-at their common mode:
+The ota_headroom block bench reads the clocked stage at the end of p1 and of p2, with the outputs at
+their common mode:
 
 ========= ================ ======================= ====================
 corner    least room (mV)  device and phase        keep-alive room (mV)
@@ -39,9 +39,9 @@ ff_cold   51.2             xm12b, amplify          181.4
 The keep-alive room is the threshold of a device at the pair's length, gate at 0.35 V and source on
 the tail, less its gate-source voltage, and must be at least 200 mV.
 
-Not met yet. At ss_hot the NMOS stack lacks about 20 mV for 50 mV on each of the tail, the pair
-and the cascode, and the replica gives the pair more than it needs there (xm1 about 95 mV), because
-its triode device grows its VDS faster with temperature than the pair's VDSsat. At ss_cold the
-output common mode sat at 0.655 V after three samples from the typical settled state, which moves
-the pair's room. The keep-alive room is short at tt and ff_cold because the pair runs about 60 mV
-above threshold, and a wider pair would push the DC feedback factor under 0.38.
+Not met yet. At ss_hot the NMOS stack lacks about 20 mV for 50 mV on each of the tail, the pair and
+the cascode, and the replica gives the pair more than it needs there, because its triode device
+grows its VDS faster with temperature than the pair's VDSsat. At ss_cold the output common mode sat
+at 0.655 V after three samples from the typical settled state, which moves the pair's room. The
+keep-alive room is short at tt, ss_hot and ff_cold because the pair runs about 60 mV above
+threshold, and a wider pair would push the DC feedback factor under 0.38.

@@ -20,7 +20,7 @@ from cmc to the outputs.
 Fix
 ---
 
-The cascodes stay. With a cascode and a sink both at least 50 mV from triode, the stack needs
-about 0.37 V, so at the 0.35 V edge of the output swing one of them is in triode. The ota_headroom
-block bench therefore reads the state with the outputs at their common mode, and the gain bench
-covers the swing edges.
+The cascodes stay. With a cascode and a sink both at least 50 mV from triode, the stack needs about
+0.37 V, so at the 0.35 V edge of the output swing one of them is in triode. The ota_headroom block
+bench therefore reads the state with the outputs at their common mode, and the gain bench covers the
+swing edges.
