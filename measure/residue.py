@@ -62,6 +62,13 @@ def extract(table, vdd, vref):
     return samples
 
 
+def stored_offsets(table, samples, before=0.2e-9):
+    """The differential output just before each sampling instant, where the reset loop has stored the OTA's offset."""
+    time = column(table, "time")
+    vres = column(table, "vres")
+    return [float(at(time, vres, sample.sampled_at - before)) for sample in samples]
+
+
 def judged(samples, skip, count):
     kept = samples[skip:]
     if len(kept) < count:
@@ -117,6 +124,7 @@ def main(argv=None):
             write_csv(samples, args.csv)
         print(f"residue_error_mv = {worst_error(samples) * 1e3:.4f}")
         print(f"code_errors = {sum(sample.code_wrong for sample in samples)}")
+        print(f"stored_offset_mv = {np.mean(stored_offsets(table, samples)) * 1e3:.4f}")
         if args.tail_ns:
             print(f"cm_tail_mv = {common_mode.tail_change(table, samples, args.tail_ns * 1e-9) * 1e3:.4f}")
         common_mode.report(every, args.skip, args.samples)

@@ -27,9 +27,8 @@ xmn4 nbias nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 1 ua/um, low enough for 
 xmr1 o1r nbias vss vss sg13_lv_nmos w=5.62u l=1u ng=2 $ a quarter of the tail, over 16
 xmr2 o1r o1r vdd vdd sg13_lv_pmos w=5u l=0.25u ng=1 $ one load device over 16
 xmr3 cmref o1r vdd vdd sg13_lv_pmos w=13.75u l=0.25u ng=3 $ second-stage device over 16
-xmr4 s11r nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ fixed sink over 16
-xmr5 s11r cmref vss vss sg13_lv_nmos w=2.9u l=0.5u ng=1 $ steered sink over 16, widened until the output common mode sits at 0.6 v at tt
-xmr6 cmref ocas s11r vss sg13_lv_nmos w=15u l=0.5u ng=2 $ sink cascode over 16, so xmr4 and xmr5 see the sink's drain voltage
+xmr5 s11r cmref vss vss sg13_lv_nmos w=3u l=0.25u ng=1 $ sink over 16
+xmr6 cmref ocas s11r vss sg13_lv_nmos w=15u l=0.5u ng=2 $ sink cascode over 16, so xmr5 sees the sink's drain voltage
 xcr cmref vss cap_cmim w=26u l=26u $ 1 pF, holds cmref through the cmfb refresh
 
 * pcas, drop of a load plus a cascode gate

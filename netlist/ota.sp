@@ -1,8 +1,14 @@
-.subckt ota inp inn outp outn cmc init init_b vdd vss nbias ncas ocas pcas
+.subckt ota inp inn outp outn cmc init init_b vdd vss nbias ncas ocas pcas vrefn
 * input pair and tail
 xmt tail nbias vss vss sg13_lv_nmos w=360u l=1u ng=72 $ 36 times the nbias diode, about 330 uA
 xm1a d1a inp tail vss sg13_lv_nmos w=52u l=0.3u ng=13 $ near weak inversion for gm and tail room, width capped by the miller load on x
 xm1b d1b inn tail vss sg13_lv_nmos w=52u l=0.3u ng=13 $ matches xm1a
+
+* keep-alive pair
+* off while the input common mode is near 0.6 v; if x collapses toward ground the tail follows these gates at
+* vrefn, so the first stage keeps a common-mode current and the second stage can lift the outputs again
+xka_a d1a vrefn tail vss sg13_lv_nmos w=12u l=0.3u ng=3 $ a quarter of xm1a, fingers as xm1a
+xka_b d1b vrefn tail vss sg13_lv_nmos w=12u l=0.3u ng=3 $ matches xka_a
 
 * cascode gate
 * the replica hangs from the tail, so ncas follows the input common mode and the pair's vgs
@@ -28,10 +34,9 @@ xm9a outp o1a s9a vdd sg13_lv_pmos w=220u l=0.25u ng=44 $ density of xm7, short 
 xm9b outn o1b s9b vdd sg13_lv_pmos w=220u l=0.25u ng=44 $ matches xm9a
 xm13a outp ocas s11a vss sg13_lv_nmos w=240u l=0.5u ng=48 $ wide, holds gain down to 0.35 v out
 xm13b outn ocas s11b vss sg13_lv_nmos w=240u l=0.5u ng=48 $ matches xm13a
-xm11a s11a nbias s12a vss sg13_lv_nmos w=128u l=1u ng=32 $ fixed part of the sink, under half at tt
-xm11b s11b nbias s12b vss sg13_lv_nmos w=128u l=1u ng=32 $ matches xm11a
-xm12a s11a cmc s12a vss sg13_lv_nmos w=32u l=0.5u ng=8 $ steered by the cmfb; short and narrow, so the sense capacitors see little gate
-xm12b s11b cmc s12b vss sg13_lv_nmos w=32u l=0.5u ng=8 $ matches xm12a
+* every sink is steered by the cmfb: a fixed part would hold collapsed outputs down
+xm12a s11a cmc s12a vss sg13_lv_nmos w=48u l=0.25u ng=12 $ short, so the sense capacitors see little gate
+xm12b s11b cmc s12b vss sg13_lv_nmos w=48u l=0.25u ng=12 $ matches xm12a
 
 * init hold-off
 * in init the second stage is cut at both ends and o1a is tied to o1b, so the output ties carry no current

@@ -24,14 +24,16 @@ VREF = VREFP - VREFN
 PERIOD = 100e-9
 
 
-def stage_table(inputs, errors=None, codes=None, step=0.25e-9, levels=None, tails=None, later=None):
+def stage_table(inputs, errors=None, codes=None, step=0.25e-9, levels=None, tails=None, later=None, offsets=None):
     """A stage run with ideal phases: p1e falls at 45 ns, p2e at 92.5 ns and p2 at 95 ns of each sample. levels
     gives each sample's output common mode, tails its change over the last 5 ns of p2, and later an input that
-    each sample takes from 60 ns on, after it has been sampled."""
+    each sample takes from 60 ns on, after it has been sampled. offsets is the differential output of each
+    sample's reset phase."""
     errors = errors if errors is not None else [0.0] * len(inputs)
     codes = codes if codes is not None else [residue.ideal_code(vin) for vin in inputs]
     levels = levels if levels is not None else [0.6] * len(inputs)
     tails = tails if tails is not None else [0.0] * len(inputs)
+    offsets = offsets if offsets is not None else [0.0] * len(inputs)
     time = np.arange(0, PERIOD * len(inputs), step)
     phase = time % PERIOD
     index = np.minimum((time // PERIOD).astype(int), len(inputs) - 1)
@@ -44,7 +46,7 @@ def stage_table(inputs, errors=None, codes=None, step=0.25e-9, levels=None, tail
     return {
         "time": time,
         "vin": vin,
-        "vres": np.where(phase > 50e-9, vres, 0.0),
+        "vres": np.where(phase > 50e-9, vres, np.array(offsets)[index]),
         "p1e": np.where(phase < 45e-9, VDD, 0.0),
         "p2": np.where((phase > 50e-9) & (phase < 95e-9), VDD, 0.0),
         "p2e": np.where((phase > 50e-9) & (phase < 92.5e-9), VDD, 0.0),
@@ -161,6 +163,19 @@ class Residue(unittest.TestCase):
             write_table(stage_table(self.inputs, errors), data)
             figures, code = printed(residue.main, [str(data), *STAGE, "--skip", "2", "--samples", "4"])
             self.assertAlmostEqual(figures["residue_error_mv"], 0.9, places=3)
+
+    def test_stored_offset_before_each_sampling_instant(self):
+        offsets = [2e-3, -3e-3, 1e-3, 4e-3, -1e-3, 0.5e-3]
+        table = stage_table(self.inputs, offsets=offsets)
+        samples = residue.extract(table, VDD, VREF)
+        self.assertTrue(np.allclose(residue.stored_offsets(table, samples), offsets, atol=1e-9))
+        with tempfile.TemporaryDirectory() as folder:
+            data = Path(folder) / "run.txt"
+            write_table(table, data)
+            figures, code = printed(residue.main, [str(data), *STAGE, "--skip", "2", "--samples", "4"])
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["stored_offset_mv"], 1.125, places=3)
+            self.assertAlmostEqual(figures["residue_error_mv"], 0.0, places=6)
 
     def test_record_without_common_mode_fails(self):
         table = stage_table(self.inputs)

@@ -31,6 +31,18 @@ only init does.
 Fix
 ---
 
-None yet in these netlists. The stage must leave the collapsed state by itself, for example through a
-common-mode loop that also reaches the first stage or a clamp that keeps the input pair on. The recovery
-row stays unmet until then.
+Two changes in the OTA, reviewed before they were built. A keep-alive pair (xka_a, xka_b, a quarter of an
+input device each) shares the input pair's tail, with its gates at vrefn. Near the 0.6 V input common mode
+it is off, since its gate sits at least 0.2 V below its threshold. Once x falls toward ground the tail
+follows the keep-alive gates and the first stage keeps a common-mode current, so the second stage's PMOS
+stays on. Every sink of the second stage is now steered by cmc (xm12a and xm12b, 48 um by 0.25 um), so that
+collapsed outputs, which pull cmc below ground through the sense capacitors, turn every sink off. The
+short sink keeps the gate load on cmc near that of the first cut, which holds the sense-capacitor divider
+and so the fast part of the CM correction.
+
+A first version with the keep-alive pair alone did not leave the state: its gates at 0.35 V let the tail
+rise only 3 to 30 mV, the tail source was then in triode, and the first stage kept 6 to 32% of its current
+against the two thirds of the sinks that were fixed.
+
+With both changes, the recovery bench from 0 V reads 0.156 mV at tt (0.156 mV from VDD) and, run with
+blocksim, 0.262 mV at ff, 1.08 V and 85 C, from the schematic.

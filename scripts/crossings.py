@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Stage benches at the crossings that the specification's ranges allow, outside CI.
+
+Each crossing gets a copy of the project in which the corner list holds that crossing alone, under the name tt,
+its own settled state from scripts/settle.py, and the benches through signoff sim. Every figure is recorded,
+failures too, in build/crossings/results.md.
+"""
+
+import argparse
+import csv
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from blocksim import CROSSINGS  # noqa: E402
+
+POINTS = ["ff_hot", "ff_hot_low", "ss_cold_high", "ss_hot_high"]
+BENCHES = ["step", "gain", "stress"]
+# the fault of the collapsed state was found at ff, 1.08 V and 85 C
+EXTRA = {"ff_hot_low": ["recovery"]}
+
+
+def corner_text(point):
+    entry = CROSSINGS[point]
+    return (f'[[corner]]\nname = "tt"\nprocess = "{entry["process"]}"\nvdd = {entry["vdd"]}\ntemp = {entry["temp"]}\n'
+            f'res = "{entry["res"]}"\ncap = "{entry["cap"]}"\nhbt = "{entry["hbt"]}"\n'
+            'params = {vrefp = 0.85, vrefn = 0.35, vcm = 0.6}\n')
+
+
+def limits_at(text, point):
+    """The specification's rows with the crossing as the only corner."""
+    body = re.sub(r"(?ms)^\[\[corner\]\].*?(?=^\[|\Z)", "", text)
+    body = re.sub(r"(?m)^(corners|reason) = .*\n", "", body)
+    body = re.sub(r"(?m)^at = \{temp = .*\}\n", "", body)
+    first = body.index("[[spec]]")
+    return body[:first] + corner_text(point) + "\n" + body[first:]
+
+
+def copy_tree(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+
+
+def run_point(point, out):
+    tree = out / point / "tree"
+    copy_tree(tree)
+    limits = tree / "signoff/rovane.limits.toml"
+    limits.write_text(limits_at(limits.read_text(), point))
+    log = open(out / point / "run.log", "w")
+    steps = [["make", "build"], [sys.executable, "scripts/settle.py"]]
+    for command in steps:
+        if subprocess.run(command, cwd=tree, stdout=log, stderr=subprocess.STDOUT).returncode:
+            return point, [(bench, "", "", f"{' '.join(command[-1:])} failed") for bench in BENCHES + EXTRA.get(point, [])]
+    results = []
+    for bench in BENCHES + EXTRA.get(point, []):
+        folder = out / point / bench
+        done = subprocess.run(["signoff", "sim", "signoff/rovane.toml", bench, "--corner", "tt", "--out", str(folder)],
+                              cwd=tree, stdout=log, stderr=subprocess.STDOUT)
+        values = folder / "spec/values.csv"
+        rows = list(csv.DictReader(open(values))) if values.exists() else []
+        if not rows:
+            results.append((bench, "", "", f"no figure (signoff sim exited {done.returncode})"))
+        for row in rows:
+            results.append((bench, row["row"], f'{float(row["value"]):.4g} {row["unit"]}', row["where"]))
+    return point, results
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build/crossings")
+    parser.add_argument("--point", action="append", help="only these crossings")
+    args = parser.parse_args()
+    points = args.point or POINTS
+    args.out.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(len(points)) as pool:
+        found = dict(pool.map(lambda point: run_point(point, args.out), points))
+    lines = ["| crossing | process, supply, temperature | bench | row | figure | run |", "| --- | --- | --- | --- | --- | --- |"]
+    for point in points:
+        entry = CROSSINGS[point]
+        where = f'{entry["process"]}, {entry["vdd"]} V, {entry["temp"]} C'
+        for bench, row, value, note in found[point]:
+            lines.append(f"| {point} | {where} | {bench} | {row} | {value} | {note} |")
+    text = "\n".join(lines) + "\n"
+    (args.out / "results.md").write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()
