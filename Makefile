@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 VVP := build/phase_gen.vvp build/phase_gen_settled.vvp
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all build test states bench ramp signoff settle benchmark clean
+.PHONY: all build test states bench ramp signoff settle benchmark crossings mismatch clean
 
 all: build
 
@@ -52,6 +52,14 @@ signoff: build
 # after a netlist change, the settled initial conditions of the benches are written again
 settle: build
 	$(PYTHON) scripts/settle.py
+
+# step, gain and stress at the crossings of the ranges, outside CI, into build/crossings/results.md
+crossings: build
+	$(PYTHON) scripts/crossings.py
+
+# step at tt over ten fixed-seed mismatch samples, into build/mismatch/results.md
+mismatch: build states
+	$(PYTHON) scripts/mismatch.py
 
 benchmark: build
 	scripts/benchmark.sh $(CORNER)

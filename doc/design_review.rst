@@ -5,7 +5,8 @@ Two readings of the plan, by readers who had no part in it and worked from the s
 alone, found the cases below before design (R1 to R11) and after the first plan was fixed (S1 to S3). Each
 row is a case that held for the plan, with its severity, the fix that the design carries and the bench or
 run that covers it in this project. A bench named here runs at all four corners in CI unless its row in the
-specification names fewer.
+specification names fewer. The later sections hold the review of the first cut (C1 to C12), of the changed
+plan (D1 to D5) and of the fix for the collapsed state (K1, K2, L1 to L3).
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +101,7 @@ specification names fewer.
      - OTA offset rails the outputs while x is tied in init, so the first p1e closed on more than the
        residue and overstressed the early switch.
      - high
-     - The x tie closes only during p1 of the init samples, so the flip-around loop settles the outputs in
-       p2 before the first p1e. The stress bench runs its power-up with 10 mV of offset on one input device.
-       That run found the outputs railed in the p1 phases of init, which kicks the CMFB's refresh plates past
-       the supply (1.55 V at ff_cold). That part is still open and listed in signoff/pending.
-     - stress at every corner, whose power-up part runs init
+     - Init now holds the OTA's second stage off and ties each x and each out near 0.6 V for its whole
+       length, and cmc waits at cmref (C2, D1 below). The earlier fix, an x tie during p1 alone, left the
+       outputs railed in the p1 phases of init.
+     - stress at every corner, whose power-up part runs init with 10 mV of offset of each sign

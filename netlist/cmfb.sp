@@ -1,4 +1,4 @@
-.subckt cmfb outp outn cmc vrefp vrefn p1 p1_b p2 p2_b vdd vss cmref
+.subckt cmfb outp outn cmc vrefp vrefn p1 p1_b p2 p2_b vdd vss cmref init
 * sense capacitors
 xcmp cmc outp cap_cmim w=8.2u l=8.2u $ 100 fF, four times a refresh capacitor
 xcmn cmc outn cap_cmim w=8.2u l=8.2u $ matches xcmp
@@ -42,6 +42,11 @@ xn15 bbp p1 cmc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, injection lands on
 xp15 bbp p1_b cmc vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the nmos, cancels part of its charge
 xn16 bbn p1 cmc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, injection lands on cmc
 xp16 bbn p1_b cmc vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the nmos, cancels part of its charge
+
+* init hold
+* in init only the output ties hold out, and the next stage's plates pull it down at each p2 edge; the sense
+* capacitors would carry that dip onto cmc and the a set's bottom plate below ground, so cmc waits at cmref
+xhold cmc init cmref vss sg13_lv_nmos w=4u l=0.13u ng=1 $ about 0.5 kohm, a few hundred ps with the cmc node
 
 * wire loads
 xwcmc cmc vss cparasitic c=5f

@@ -8,6 +8,6 @@ xcaps csp cfp xp csn cfn xn cap_array
 * residue amplifier
 * xp drives the input that is inverting for outp, so reset and flip-around both close negative loops
 xota xn xp outp outn cmc init init_b vdd vss nbias ncas ocas pcas vrefn ota
-xcmfb outp outn cmc vrefp vrefn p1 p1_b p2 p2_b vdd vss cmref cmfb
+xcmfb outp outn cmc vrefp vrefn p1 p1_b p2 p2_b vdd vss cmref init cmfb
 xbias nbias ncas ocas pcas cmref fast vdd vss bias
 .ends rovane_core

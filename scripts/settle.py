@@ -7,6 +7,7 @@ core bench's names, with the levels of x, out and cmc at the end of the last sam
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -27,7 +28,7 @@ SETTLE_SAMPLES = 8
 # levels that the small-signal benches check their operating point against, by node of the stage
 LEVELS = {"xp": "xstage.xcore.xp", "xn": "xstage.xcore.xn", "cmc": "xstage.xcore.cmc", "outp": "outp", "outn": "outn"}
 # at most this many ngspice runs at once
-PARALLEL = 2
+PARALLEL = max(2, os.cpu_count() or 2)
 
 
 def slow(node):
