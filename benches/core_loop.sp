@@ -40,7 +40,7 @@ xdrive p1_d p1e_d p2_d p2e_d latch_d init_d p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b 
 * core, ladder and reference dac at D = 0
 xcore vinp vinn csp csn th_mid outp outn vrefp vrefn p1 p1_b p1e p1e_b p2 p2_b init init_b fast vdd 0 rovane_core_loop
 xladder vrefp vrefn th_hi th_mid th_lo 0 ladder
-xdac csp csn vrefp vrefn code_hi code_lo p2 p2_b vdd 0 ref_dac
+xdac csp csn vrefp vrefn code_hi code_lo p2 vdd 0 ref_dac
 vcode_hi code_hi 0 0
 vcode_lo code_lo 0 0
 

@@ -105,3 +105,193 @@ plan (D1 to D5) and of the fix for the collapsed state (K1, K2, L1 to L3).
        length, and cmc waits at cmref (C2, D1 below). The earlier fix, an x tie during p1 alone, left the
        outputs railed in the p1 phases of init.
      - stress at every corner, whose power-up part runs init with 10 mV of offset of each sign
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole stage at typical was read as at a design review, with its waveforms at tt, ss_cold
+and 85 C, its measurement code and runs inside the specification's ranges that CI does not make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - ff at 1.08 V and 85 C, started from the typical state, held x at -0.15 V and both outputs under 12 mV
+       for every sample, and only a reset left that state. The recovery bench then found it at every corner
+       from 0 V (176.6 mV of residue error).
+     - high
+     - A keep-alive pair on the OTA's tail with its gates at vrefn, and every second-stage sink steered by
+       the CMFB, so collapsed outputs turn every sink off while the first stage keeps a common-mode
+       current. Reviewed before it was built (K1, K2, L1 to L3 below).
+     - recovery, a row of the project's own, at every corner from 0 V and from VDD; the crossing run at ff,
+       1.08 V and 85 C
+   * - C2
+     - With x tied and p1e open in init, the OTA ran open loop, its offset railed the outputs and the CMFB's
+       refresh plates reached 1.55 V at ff_cold.
+     - high
+     - Init lasts whole samples. While it is high the OTA's second stage is cut at both ends, each x is
+       tied to mid, each out is tied through 1 kohm to a switched divider of the references, and cmc waits
+       at cmref.
+     - stress at every corner, with 10 mV of OTA offset of each sign, printing both outputs at each end of
+       init
+   * - C3
+     - The small-signal benches took their state from a phase held for 145 ns, which collapses at 85 C;
+       the amplify noise at 85 C came from a dead stage.
+     - high
+     - The core is clocked for three samples from its point's settled state, and each phase holds the
+       levels of x, out, cmc and the bootstrap capacitors from 0.2 ns before p1e or p2e falls. The deck
+       prints those levels and fails beyond 50 mV.
+     - noise at 27 and 85 C; stability at every corner
+   * - C4
+     - Margin was printed as 180 deg plus the phase at unity, so a loop of the wrong sign read 270 deg.
+     - medium
+     - Stability fails when the loop phase at 1 kHz is more than 60 deg from zero or the margin lies
+       outside 0 to 180 deg.
+     - stability; a test deck with an ideal one-pole loop of each sign (make test)
+   * - C5
+     - Benches at the ss corners started from the typical state were judged while the output common mode
+       still moved by 60 mV.
+     - medium
+     - A settled state for each point, and every transient post fails unless the output common mode moved
+       under 2 mV between its last two warm-up samples; the drift over the judged samples is printed.
+     - ramp, step, gain, sfdr, power, startup and recovery
+   * - C6
+     - The NMOS cascode and sinks had 11 to 25 mV of VDS - VDSsat at ss_cold.
+     - medium
+     - ncas comes from a replica of the cascode standing on the tail, the tail density is halved and the
+       loads are wider. The least room is 59.8 mV at tt and 51.2 mV at ff_cold, but 34.2 mV at ss_cold and
+       24.3 mV at ss_hot, short of the 50 mV aim; still open.
+     - benches/blocks/ota_headroom.sp with blocksim at each corner (run before the collapse fix)
+   * - C7
+     - The CM loop had 12.5 dB of gain and the output common mode crept 13 mV over the last 15 ns of p2.
+     - medium
+     - Short steered sinks carrying the whole sink current, so the sense capacitors drive little gate. The
+       common mode moves 0.6 mV over the last 5 ns of p2 at tt. The dip at the start of p2 is as before,
+       since it is charge from the p2 switches and faster than the loop; still open.
+     - step prints cm_tail_mv; stability prints the CM loop gain
+   * - C8
+     - Decode cells of the reference DAC reached 1.45 to 1.47 V from gate to drain at 1.32 V.
+     - medium
+     - The three-input decode cells trapped stack nodes that the p2 edges pumped past the supply. The
+       decode uses two-input cells with p2 next to the output, p2 is softened by 6 kohm and 20 fF, and the
+       decision and decode nodes are loaded.
+     - stress at every corner; benches/blocks/ref_dac_stress.sp
+   * - C9
+     - Sampled noise read 245 uVrms against the specification's 200.
+     - high
+     - Miller capacitance 2.2 pF and a 330 uA tail. Still missed; listed in signoff/pending with its
+       attempts.
+     - noise at 27 and 85 C
+   * - C10
+     - The tests passed with the worst picks reversed, the input read at the wrong edge and the Nyquist spur
+       left out.
+     - medium
+     - Tests call the functions that print each figure, with unequal values in both orders, an input that
+       changes after sampling, a spur at Nyquist, and missing or garbled inputs.
+     - make test
+   * - C11
+     - The start-up figure was the release time plus 16 samples at every corner.
+     - low
+     - The figure counts from the supply reaching its level to the latest of the bias current within 1%,
+       the output common mode within 5 mV and the first of the samples that all convert; the bench runs to
+       5.2 us.
+     - startup at every corner
+   * - C12
+     - The missed stretch row had no pending row, CI fell back to pip for numpy, the benchmark counted
+       failed runs and the README miscounted runs.
+     - low
+     - As stated.
+     - CI on a clean clone
+
+Review of the plan change
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - Init as first written left the OTA open loop, since Cf blocks DC.
+     - high
+     - The second stage is held off in init (see C2).
+     - stress, outputs at each end of init
+   * - D2
+     - The first p1e after init could close on a large difference between x and out.
+     - high
+     - Init falls on tick N - 1 of its last sample, together with the first p1e, never with p1.
+     - stress through power-up, init, four samples and a reset in mid-amplify followed by a second init
+   * - D3
+     - On paper the early switch's gate reaches 1.40 V from x at ff.
+     - low
+     - No change; its peaks are printed apart.
+     - stress prints the early switch's gate to x and to out
+   * - D4
+     - The early switch alone would give about 0.4 fF from x to out.
+     - high
+     - An always-off copy of the early switch runs from each x to the other side's output.
+     - the extracted coupling waits for the layout (signoff/pending)
+   * - D5
+     - Settled states chosen by file age or by corner name could be stale or foreign.
+     - medium
+     - One state for each point, stamped with a hash of the netlists and the point; a post script rejects
+       a state of another point or an older netlist, and make test rejects a stale state.
+     - make test; the post of every settled bench
+
+Review of the fix for the collapsed state
+-----------------------------------------
+
+The fix for C1 was given twice to a reader who had no part in it, with the specification and the written
+change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - A keep-alive pair alone does not leave the state: with its gates at 0.35 V the tail rises only 3 to
+       30 mV, the tail source is in triode, and the first stage keeps 6% (ss_cold) to 32% (ff, 1.08 V,
+       85 C) of its current against two thirds of the sinks fixed.
+     - high
+     - Every sink is steered by the CMFB, so collapsed outputs turn them all off.
+     - recovery from 0 V at every corner
+   * - K2
+     - The keep-alive current grows as the input common mode falls: 4% of the tail at 0.45 V at ff, 1.08 V,
+       85 C.
+     - low
+     - None needed: the input common mode stays near 0.6 V in both phases, where the pair carries 0.14% at
+       that crossing and 2 nA at ss_cold.
+     - step and gain at the crossings (make crossings)
+   * - L1
+     - Moving all sinks to cmc at 1 um length would put about 2 pF of gate on cmc, cut the sense divider
+       from 0.22 to 0.09 and let a 10 to 50 mV error on cmc collapse the stage for several samples.
+     - high
+     - The steered sinks are 48 um by 0.25 um, about a quarter of that gate area.
+     - recovery; stability prints the CM loop gain
+   * - L2
+     - Stability from a state of the former netlists measured a collapsed stage and its operating-point
+       check passed.
+     - medium
+     - States by point with stamps (D5) and the level check of C3.
+     - make test; stability
+   * - L3
+     - The written change claimed three times the CM loop gain; the divider loss keeps it near the old
+       value.
+     - low
+     - The claim is not made.
+     - stability

@@ -27,6 +27,7 @@ def cell(spec, numbers):
 def main():
     values = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/rovane/spec/values.csv"
     limits = tomllib.loads((ROOT / "signoff/rovane.limits.toml").read_text())["spec"]
+    limits += tomllib.loads((ROOT / "signoff/rovane.toml").read_text()).get("spec", [])
     found = defaultdict(lambda: defaultdict(list))
     for row in csv.DictReader(values.open()):
         found[row["row"]][row["where"].split()[0].strip(",")].append(float(row["value"]))
