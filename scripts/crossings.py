@@ -51,6 +51,26 @@ def copy_tree(folder):
         shutil.copy2(ROOT / name, target)
 
 
+def post_text(folder):
+    """What the posts of a bench printed, for a run that gave no judged figure."""
+    logs = sorted(folder.glob("spec/*/*/post.log"))
+    lines = [line.strip() for log in logs for line in log.read_text(errors="replace").splitlines() if line.strip()]
+    return "; ".join(lines) if lines else "no post output"
+
+
+def judge(point, out):
+    results = []
+    for bench in BENCHES + EXTRA.get(point, []):
+        folder = out / point / bench
+        values = folder / "spec/values.csv"
+        rows = list(csv.DictReader(open(values))) if values.exists() else []
+        if not rows:
+            results.append((bench, "", "", f"not judged: {post_text(folder)}"))
+        for row in rows:
+            results.append((bench, row["row"], f'{float(row["value"]):.4g} {row["unit"]}', row["where"]))
+    return point, results
+
+
 def run_point(point, out):
     tree = out / point / "tree"
     copy_tree(tree)
@@ -61,29 +81,22 @@ def run_point(point, out):
     for command in steps:
         if subprocess.run(command, cwd=tree, stdout=log, stderr=subprocess.STDOUT).returncode:
             return point, [(bench, "", "", f"{' '.join(command[-1:])} failed") for bench in BENCHES + EXTRA.get(point, [])]
-    results = []
     for bench in BENCHES + EXTRA.get(point, []):
-        folder = out / point / bench
-        done = subprocess.run(["signoff", "sim", "signoff/rovane.toml", bench, "--corner", "tt", "--out", str(folder)],
-                              cwd=tree, stdout=log, stderr=subprocess.STDOUT)
-        values = folder / "spec/values.csv"
-        rows = list(csv.DictReader(open(values))) if values.exists() else []
-        if not rows:
-            results.append((bench, "", "", f"no figure (signoff sim exited {done.returncode})"))
-        for row in rows:
-            results.append((bench, row["row"], f'{float(row["value"]):.4g} {row["unit"]}', row["where"]))
-    return point, results
+        subprocess.run(["signoff", "sim", "signoff/rovane.toml", bench, "--corner", "tt", "--out", str(out / point / bench)],
+                       cwd=tree, stdout=log, stderr=subprocess.STDOUT)
+    return judge(point, out)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build/crossings")
     parser.add_argument("--point", action="append", help="only these crossings")
+    parser.add_argument("--reuse", action="store_true", help="judge the runs already in the folder")
     args = parser.parse_args()
     points = args.point or POINTS
     args.out.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(len(points)) as pool:
-        found = dict(pool.map(lambda point: run_point(point, args.out), points))
+        found = dict(pool.map(lambda point: (judge if args.reuse else run_point)(point, args.out), points))
     lines = ["| crossing | process, supply, temperature | bench | row | figure | run |", "| --- | --- | --- | --- | --- | --- |"]
     for point in points:
         entry = CROSSINGS[point]
