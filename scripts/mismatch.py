@@ -27,14 +27,19 @@ def collect(folder, count):
         log = folder / f"tt_sample_{index}" / "post.log"
         if not log.exists():
             raise ValueError(f"sample {index} left no {log.name}")
-        rows.append((index, figures(log.read_text())))
+        text = log.read_text()
+        found = figures(text)
+        unsettled = re.search(r"(?m)^residue: (.*)$", text)
+        found["note"] = f"not judged: {unsettled[1]}" if unsettled else "judged"
+        rows.append((index, found))
     return rows
 
 
 def table(rows):
-    lines = ["| sample | residue error (mV) | stored offset (mV) | code errors |", "| --- | --- | --- | --- |"]
+    lines = ["| sample | residue error (mV) | stored offset (mV) | code errors | run |", "| --- | --- | --- | --- | --- |"]
     for index, found in rows:
-        lines.append(f"| {index} | {found['residue_error_mv']:.4f} | {found['stored_offset_mv']:.3f} | {found['code_errors']:.0f} |")
+        lines.append(f"| {index} | {found['residue_error_mv']:.4f} | {found['stored_offset_mv']:.3f} | "
+                     f"{found['code_errors']:.0f} | {found.get('note', '')} |")
     worst = max(found["residue_error_mv"] for _, found in rows)
     lines.append(f"\nworst residue error {worst:.4f} mV over {len(rows)} samples")
     return "\n".join(lines) + "\n"
@@ -44,8 +49,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("--out", type=Path, default=ROOT / "build/mismatch")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in the folder")
     args = parser.parse_args()
-    done = subprocess.run(["signoff", "sim", "signoff/rovane.toml", "step", "--corner", "tt", "--samples",
+    done = subprocess.CompletedProcess([], 0) if args.reuse else subprocess.run(["signoff", "sim", "signoff/rovane.toml", "step", "--corner", "tt", "--samples",
                            str(args.samples), "--out", str(args.out)], cwd=ROOT)
     try:
         rows = collect(args.out / "spec/step", args.samples)

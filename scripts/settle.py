@@ -23,8 +23,9 @@ from measure import rawfile, state  # noqa: E402
 from measure.waveforms import crossings  # noqa: E402
 
 STATES = ROOT / "benches/states"
-# samples after init; the common mode of every corner has settled within a few
-SETTLE_SAMPLES = 8
+# samples after init; the output common mode settles over several samples at the ss corners, and a state taken
+# after 8 left the benches' warm-up samples moving by more than 2 mV at ss_cold
+SETTLE_SAMPLES = 16
 # levels that the small-signal benches check their operating point against, by node of the stage
 LEVELS = {"xp": "xstage.xcore.xp", "xn": "xstage.xcore.xn", "cmc": "xstage.xcore.cmc", "outp": "outp", "outn": "outn"}
 # at most this many ngspice runs at once

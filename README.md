@@ -76,10 +76,18 @@ each sample's input, residue, code and error. The second builds everything and p
     make test
 
 `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner, and `make signoff` runs the whole
-sign-off. The transient benches start from the settled state in benches/settled.ic and the small-signal
-benches from benches/settled_core.ic. Both are written by `make settle` (about 6 minutes), which must run
-again after a change to a netlist, or the benches stop on initial conditions of nodes that no longer exist. CI runs `.ci/run`, which installs what it uses, builds from source, runs `make test`, runs
-`signoff run` on each configuration in signoff/ and prints signoff/pending.
+sign-off. The transient benches start from a settled state of their own point (corner, supply, temperature
+and mode) in benches/states/, and the small-signal benches from the core state of the same point. `make
+settle` writes them (about 6 minutes on 8 cores), and must run again after a change to a netlist or to the
+phase generator. Each state carries a stamp of the netlists and of its point, `make test` fails on a stale
+state, and the post of every settled bench rejects a state whose stamp is not that of its own run. CI runs
+`.ci/run`, which installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
+configuration in signoff/ and prints signoff/pending.
+
+Two longer runs stay outside CI. `make crossings` runs step, gain and stress at the crossings of the
+specification's ranges, and recovery at ff, 1.08 V and 85 C, each from a settled state of its own, into
+build/crossings/results.md. `make mismatch` runs the step bench at tt over ten fixed-seed mismatch samples
+into build/mismatch/results.md.
 
 ## Layout of the repository
 
@@ -87,11 +95,12 @@ again after a change to a netlist, or the benches stop on initial conditions of 
 | --- | --- |
 | netlist/ | one hand-written SPICE subcircuit for each block, and the levels rovane_core and rovane_stage |
 | rtl/ | the phase generator in SystemVerilog |
-| benches/ | the ngspice testbenches of the specification's rows; benches/blocks/ holds block-level benches |
-| measure/ | post-processing of the benches (residue and codes, held-sample spectrum, gain, stress search, start-up) |
-| scripts/ | blocksim (one deck at one corner, crossings included), settle (the settled initial conditions), loop_core |
+| benches/ | the ngspice testbenches of the specification's rows; benches/states/ holds the settled states, written by scripts/settle.py; benches/blocks/ holds block-level benches |
+| measure/ | post-processing of the benches (residue and codes, held-sample spectrum, gain, stress search, start-up, recovery, common-mode settling, settled-state stamps) |
+| layout/ | the measurement of the latch-up tie distance and the wide-metal spacing rules on a GDS |
+| scripts/ | blocksim (one deck at one corner, crossings included), settle, loop_core, crossings, mismatch, benchmark |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the post-processing, with their cases; tests/faults/ holds the planted faults |
+| tests/ | tests of the post-processing and scripts, with their cases; tests/faults/ holds the planted faults |
 | doc/ | the design review and the notes on design failures |
 
 ## Benchmark
