@@ -173,7 +173,9 @@ and 85 C, its measurement code and runs inside the specification's ranges that C
      - medium
      - Short steered sinks carrying the whole sink current, so the sense capacitors drive little gate. The
        common mode moves 0.6 mV over the last 5 ns of p2 at tt. The dip at the start of p2 is as before,
-       since it is charge from the p2 switches and faster than the loop; still open.
+       since it is charge from the p2 switches and faster than the loop. The switched-capacitor refresh
+       still brings the common mode back over several samples at ss, so the 2 mV guard of C5 rejects
+       recovery from 0 V at ss_cold and startup at ss_hot; still open.
      - step prints cm_tail_mv; stability prints the CM loop gain
    * - C8
      - Decode cells of the reference DAC reached 1.45 to 1.47 V from gate to drain at 1.32 V.
@@ -185,8 +187,8 @@ and 85 C, its measurement code and runs inside the specification's ranges that C
    * - C9
      - Sampled noise read 245 uVrms against the specification's 200.
      - high
-     - Miller capacitance 2.2 pF and a 330 uA tail. Still missed; listed in signoff/pending with its
-       attempts.
+     - Miller capacitance 2.2 pF and a 330 uA tail: 199.1 uVrms at 27 C and 221.3 uVrms at 85 C. Still
+       missed at 85 C; listed in signoff/pending with its attempts.
      - noise at 27 and 85 C
    * - C10
      - The tests passed with the worst picks reversed, the input read at the wrong edge and the Nyquist spur

@@ -23,49 +23,84 @@ makes the non-overlapping phases, with an early phase for bottom-plate sampling.
 
 ## Results
 
-Every row of the specification, with its limit and its worst figure at each corner. All figures come from
-the schematic with estimated wire loads, since no block is drawn yet, and from `.ci/run` on a clean clone
-of commit 8c1a94e. A threshold row gives the mean less and plus three sigma of 30 mismatch samples, and so does
-the capacitor row. The noise row runs at tt only, where it reads 245.3 uVrms at 27 C and 227.2 uVrms at
-85 C. It is an estimate from .noise in each phase, since ngspice has no periodic noise analysis. Rows that
-miss, and rows and parts not built yet, stand in signoff/pending with their reasons.
+Every row of the specification, with its limit and its worst figure at each corner. All figures come from the
+schematic with estimated wire loads, since no block is drawn yet. They come from one `signoff run` of the
+merged netlists with -j 6, and, where a row needed a bench fix or a longer settled state after that run, from
+`signoff sim` of the same bench at that corner (stability at tt and ss_cold, noise, step and ramp at
+ss_cold). Stability at ss_hot and ff_cold was not rerun after the fix of its bench; CI prints it. A threshold
+row gives the mean less and plus three sigma of 30 mismatch samples. The noise row is an estimate from .noise
+in each phase, since ngspice has no periodic noise analysis: 199.1 uVrms at tt and 27 C, 221.3 uVrms at 85 C.
+"not judged" marks a run whose post rejected it because the output common mode still moved more than 2 mV
+before the judged samples; its figure is given beside. Rows that miss, and rows and parts not built yet,
+stand in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | at most 1 mV | 0.2389 |  |  |  | met |
+| function_typical | at most 1 mV | 0.2428 |  |  |  | met |
 | function_corners | at most 0 | 0 | 0 | 0 | 0 | met |
-| residue_error | at most 1 mV | 0.1976 | 0.1304 | 0.1731 | 0.3171 | met |
-| gain_error | at most 0.1 % | 0.0238 | 0.0222 | 0.03549 | 0.0239 | met |
-| sfdr | at least 64 dB | 89.74 | 92.27 | 87.08 | 88.2 | met |
-| noise | at most 200 uVrms | 245.3 |  |  |  | missed |
-| gate_stress | at most 1.4 V | 1.417 | 1.302 | 1.272 | 1.554 | missed |
+| residue_error | at most 1 mV | 0.1962 | 0.135 | 0.1655 | 0.2858 | met |
+| gain_error | at most 0.1 % | 0.02657 | 0.0216 | 0.03899 | 0.02141 | met |
+| sfdr | at least 64 dB | 89.86 | 91.56 | 85.74 | 88.8 | met |
+| noise | at most 200 uVrms | 221.3 |  |  |  | missed at 85 C |
+| gate_stress | at most 1.4 V | 1.253 | 1.243 | 1.181 | 1.385 | met |
 | threshold_high | at least -60 and at most 60 mV | -24.8 to 29.1 | -27.3 to 31 |  |  | met |
 | threshold_low | at least -60 and at most 60 mV | -28.4 to 21.7 | -29.3 to 23.3 |  |  | met |
-| power | at most 3 mW | 0.7576 |  |  |  | met |
-| dm_margin_sample | at least 55 deg | 71.96 | 72.9 | 74.11 | 68.16 | met |
-| dm_margin_amplify | at least 55 deg | 87.26 | 86.02 | 86.3 | 87.47 | met |
-| cm_margin_sample | at least 45 deg | 105.9 | 105.8 | 109.9 | 105.2 | met |
-| cm_margin_amplify | at least 45 deg | 105.8 | 106 | 108.8 | 105.2 | met |
-| startup | at most 5 us | 2.195 | 2.195 | 2.195 | 2.195 | met |
+| power | at most 3 mW | 1.085 |  |  |  | met |
+| dm_margin_sample | at least 55 deg | 63.04 | 62.29 |  |  | met where run |
+| dm_margin_amplify | at least 55 deg | 80.94 | 78.70 |  |  | met where run |
+| cm_margin_sample | at least 45 deg | 108.8 | 104.6 |  |  | met where run |
+| cm_margin_amplify | at least 45 deg | 113.3 | 108.7 |  |  | met where run |
+| startup | at most 5 us | 2.696 | 2.796 | 2.696 not judged | 2.796 | listed |
+| recovery (own row) | at most 1 mV | 0.1563 | 0.1210 not judged | 0.1589 | 0.1834 | listed |
 | model_agreement | at most 0.5 mVrms |  |  |  |  | not built |
-| logic_bench | at most 0 |  |  |  |  | not built |
-| logic_reset | at most 0 |  |  |  |  | not built |
-| logic_setup | at least 0 ns |  |  |  |  | not built |
-| logic_hold | at least 0 ns |  |  |  |  | not built |
-| logic_route | at most 0 |  |  |  |  | not built |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | as locked |  |  |  |  | not built |
 | cap_ratio_mismatch | at least -0.1 and at most 0.1 % (stretch) | -0.235 to 0.228 |  |  |  | missed |
 | residue_error_20msps | at most 1 mV (stretch) |  |  |  |  | not built |
 | pipeline_sndr | at least 58 dB (stretch) |  |  |  |  | not built |
 
-The start-up time is the same at every corner because the stage converts from its first sample after the
-16 init samples. The phase generator runs as RTL through d_cosim, which draws no supply current, so the power
-figure leaves out the logic.
+The recovery row starts the clocked stage with rst_n high from x and out at 0 V and at VDD; the table gives
+the worse of the two. The phase generator runs as RTL through d_cosim, which draws no supply current, so the
+power figure leaves out the logic.
+
+### Crossings
+
+From `make crossings`, on the schematic, each crossing from a settled state of its own.
+
+| crossing | step residue error (mV) | gain error (%) | peak gate voltage (V) |
+| --- | --- | --- | --- |
+| ff, 1.32 V, 85 C | 0.296, not judged (common mode moved 2.28 mV) | 0.06515 | 1.375 |
+| ff, 1.08 V, 85 C | 0.277, not judged (common mode moved 2.30 mV) | 0.07474 | 1.185 |
+| ss, 1.32 V, -20 C | 0.1647 | 0.01493 | 1.387 |
+| ss, 1.32 V, 85 C | 0.18 | 0.03112 | 1.376 |
+
+Recovery at ff, 1.08 V and 85 C, where the collapsed state was first seen, reads 0.2617 mV from 0 V and
+0.2615 mV from VDD.
+
+### Mismatch
+
+From `make mismatch`: the step bench at tt over ten fixed-seed mismatch samples, on the schematic, from the
+nominal settled state. The stored offset is the differential output at the end of the reset phase. Seven of
+the ten runs were rejected by the 2 mV common-mode guard, since mismatch moves the operating point away from
+the nominal state; their residue errors are given all the same.
+
+| sample | residue error (mV) | stored offset (mV) | judged |
+| --- | --- | --- | --- |
+| 1 | 0.5191 | 0.452 | no (2.08 mV) |
+| 2 | 0.5926 | -1.560 | yes |
+| 3 | 0.2205 | 0.122 | no (3.31 mV) |
+| 4 | 0.2080 | 0.161 | no (6.76 mV) |
+| 5 | 0.6123 | 0.832 | no (2.37 mV) |
+| 6 | 0.4080 | 2.389 | yes |
+| 7 | 0.7294 | 0.314 | yes |
+| 8 | 0.1685 | -0.230 | no (2.56 mV) |
+| 9 | 0.4960 | 0.848 | no (5.98 mV) |
+| 10 | 0.3604 | 1.171 | no (2.80 mV) |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every row of the
 specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, which is where this first cut stands.
+that everything that failed is on the pending list, which is where the stage stands.
 
 ## Set-up
 
@@ -105,30 +140,11 @@ into build/mismatch/results.md.
 
 ## Benchmark
 
-CPU time of each bench at tt, from one run of `scripts/benchmark.sh tt` on an 8-core machine, with the
-schematic. It ran before the last changes to the ladder and the small-signal benches, which move these times
-little. The comparator and caps benches ran two mismatch samples, and the noise bench runs both of its
-temperatures.
-
-| bench | CPU s at tt | runs in CI |
-| --- | --- | --- |
-| ramp | 214 | 4 |
-| step | 92 | 4 |
-| gain | 81 | 4 |
-| sfdr | 613 | 4 |
-| stress | 258 | 4 |
-| startup | 239 | 4 |
-| stability | 17 | 4 |
-| power | 38 | 1 |
-| noise | 27 | 1 |
-| comparator | 56 (two samples) | 60 samples |
-| caps | 2 (two samples) | 30 samples |
-
-The whole-stage benches take 8 to 10 s of CPU for each sample at 10 MS/s, most of it in the kit's PSP
-models of about 360 transistors. The plan's aim of 90 s for a whole-stage bench at one corner is met by gain,
-missed narrowly by step (9 samples) and missed by ramp (25 samples), startup and stress (29 samples each)
-and sfdr (68 samples).
-
-The CI run of commit 8c1a94e took 1123 s on 8 cores, with 7420 s of user and 46 s of system CPU time
-(124 CPU-minutes, inside the plan's 160). A run with `-j 2` was not timed. From the CPU total it would take
-about an hour.
+The integration's `signoff run` with -j 6 took 2950 s of wall time and 14197 s of user CPU time (237
+CPU-minutes) while four crossing runs shared the 8 cores; it included every row and the planted fault.
+That is past the plan's 160 CPU-minutes, and a 2-core machine would need about two hours. The largest parts
+are the stress bench (two power-ups with init, 10 to 16 CPU-minutes a corner), sfdr (68 samples), startup
+(run to 5.2 us), recovery (two runs of 20 samples a corner) and the 60 comparator samples. The whole-stage
+benches take 8 to 10 s of CPU for each sample at 10 MS/s, most of it in the kit's PSP models.
+`make settle` takes about 8 minutes on 8 cores (37 CPU-minutes for its five points). Per-bench times were
+not taken for this commit; `scripts/benchmark.sh` makes them.
