@@ -85,6 +85,19 @@ def body(deck):
     return expand(deck)[1:]
 
 
+def link_cosim(text, out):
+    """ngspice lowers the case of a sim_args path, so each d_cosim build is linked into the run folder under a
+    lower-case name and named relative to it."""
+    def relink(match):
+        target = Path(match[1])
+        link = out / target.name.lower()
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target)
+        return f'sim_args=["{link.name}"]'
+    return re.sub(r'sim_args=\["([^"]+)"\]', relink, text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
@@ -112,7 +125,7 @@ def main():
     extra = [f".param {item}" for item in args.param]
     text = [f"* {deck.stem} at {args.corner}", *header(known[args.corner], args.seed), *body(deck),
             *parameters(known[args.corner]), *extra, ".end", ""]
-    (out / "run.sp").write_text("\n".join(text))
+    (out / "run.sp").write_text(link_cosim("\n".join(text), out))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(out), PDK="ihp-sg13g2")
     with open(out / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT, env=env)
