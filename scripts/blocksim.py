@@ -132,7 +132,7 @@ def main():
     text = (out / "run.log").read_text(errors="replace")
     if not args.quiet:
         sys.stdout.write(text)
-    bad = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|IC on non-existent node", text)
+    bad = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open input file|IC on non-existent node", text)
     if done.returncode or bad:
         sys.exit(f"blocksim: ngspice failed in {out} ({bad[0] if bad else 'exit ' + str(done.returncode)})")
 

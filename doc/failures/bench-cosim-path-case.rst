@@ -19,4 +19,5 @@ Fix
 ---
 
 blocksim links every d_cosim build into its run folder under a lower-case name and names it relative to that
-folder, as signoff does for its own runs. A run in a folder named with capitals then loads the logic.
+folder, as signoff does for its own runs, and fails a run whose log says that Icarus could not open its
+input. A run in a folder named with capitals then loads the logic.
