@@ -51,3 +51,19 @@ class Mismatch(unittest.TestCase):
                 mismatch.collect(Path(folder), 2)
         with self.assertRaises(ValueError):
             mismatch.figures("residue_error_mv = 0.1\nresidue_error_mv = 0.2\ncode_errors = 0\nstored_offset_mv = 1\n")
+
+
+class CosimLink(unittest.TestCase):
+    def test_build_linked_under_a_lower_case_name(self):
+        import blocksim
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder) / "Run"
+            out.mkdir()
+            build = Path(folder) / "Build" / "Phase_Gen.vvp"
+            build.parent.mkdir()
+            build.write_text("x")
+            deck = f'.model a d_cosim simulation="ivlng" sim_args=["{build}"] delay=1p'
+            for _ in range(2):
+                text = blocksim.link_cosim(deck, out)
+            self.assertEqual(text, '.model a d_cosim simulation="ivlng" sim_args=["phase_gen.vvp"] delay=1p')
+            self.assertEqual((out / "phase_gen.vvp").resolve(), build.resolve())
