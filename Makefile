@@ -6,12 +6,18 @@ JOBS ?= $(shell nproc)
 
 VVP := build/phase_gen.vvp build/phase_gen_settled.vvp
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_BLOCKS := sampler cap_array ota cmfb bias
 
-.PHONY: all build test states bench ramp signoff settle benchmark crossings mismatch clean
+.DELETE_ON_ERROR:
+
+.PHONY: all build layout rules test states bench ramp signoff settle benchmark crossings mismatch clean
 
 all: build
 
-build: $(VVP) build/stress_save.sp build/rovane_core_loop.sp
+build: $(VVP) build/stress_save.sp build/rovane_core_loop.sp layout
+
+layout: build/layout/rovane_core.gds $(CORE_BLOCKS:%=build/lvs/%.sp)
 
 build/phase_gen.vvp: rtl/phase_gen.sv
 	@mkdir -p build
@@ -31,6 +37,24 @@ build/stress_save.sp: benches/stress.sp benches/stage_fixture.sp $(wildcard netl
 build/rovane_core_loop.sp: netlist/rovane_core.sp scripts/loop_core.py
 	@mkdir -p build
 	$(PYTHON) scripts/loop_core.py $< $@
+
+# the drawn core, with the layers that Magic leaves out of its poly resistors added
+build/layout/rovane_core.gds: $(wildcard layout/*.tcl) layout/resistor_layers.py
+	@mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+	$(PYTHON) layout/resistor_layers.py $@
+
+# LVS compares the layout with the schematic less its estimated wire loads
+build/lvs/%.sp: netlist/%.sp
+	@mkdir -p build/lvs
+	grep -v 'cparasitic' $< > $@
+
+# the kit's latch-up tie distance and wide-metal spacing, measured on the drawn core
+rules: build/layout/rovane_core.gds
+	$(PYTHON) layout/rules.py $<
 
 test: build states
 	$(PYTHON) tests/run.py
