@@ -17,7 +17,7 @@ all: build
 
 build: $(VVP) build/stress_save.sp build/rovane_core_loop.sp layout
 
-layout: build/layout/rovane_core.gds $(CORE_BLOCKS:%=build/lvs/%.sp)
+layout: build/layout/rovane_core.gds $(CORE_BLOCKS:%=build/lvs/%.sp) build/extracted/rovane_core_merged.spice
 
 build/phase_gen.vvp: rtl/phase_gen.sv
 	@mkdir -p build
@@ -46,6 +46,12 @@ build/layout/rovane_core.gds: $(wildcard layout/*.tcl) layout/resistor_layers.py
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@
+
+build/extracted/rovane_core.spice: build/layout/rovane_core.gds $(CORE_BLOCKS:%=build/lvs/%.sp) netlist/rovane_core.sp
+	signoff extract layout/extract.toml rovane_core
+
+build/extracted/rovane_core_merged.spice: build/extracted/rovane_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
 
 # LVS compares the layout with the schematic less its estimated wire loads
 build/lvs/%.sp: netlist/%.sp

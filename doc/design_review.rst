@@ -64,8 +64,10 @@ plan (D1 to D5) and of the fix for the collapsed state (K1, K2, L1 to L3).
    * - R8
      - Capacitance from x to out joins Cf in amplify, 0.17% of gain for each fF.
      - medium
-     - The early switch is kept small. The layout that holds C(x, out) to 0.2 fF is not drawn yet.
-     - gain on the schematic; the extracted check waits for the layout (listed in signoff/pending)
+     - The early switch is kept small, and the drawn core mirrors its off copy beside it and runs a vss
+       track between x and the output tracks in each sampler. The extracted net coupling is 0.0035 fF a
+       side (2.2263 fF to the own output, 2.2228 fF to the other).
+     - gain on the schematic; core_coupling in the core's configuration, with the x_shield_removed fault
    * - R9
      - Small-signal benches had no valid operating point, since x, cmc and the bootstrap capacitors float in
        DC.
@@ -241,8 +243,8 @@ Review of the plan change
    * - D4
      - The early switch alone would give about 0.4 fF from x to out.
      - high
-     - An always-off copy of the early switch runs from each x to the other side's output.
-     - the extracted coupling waits for the layout (signoff/pending)
+     - An always-off copy of the early switch runs from each x to the other side's output, drawn beside it.
+     - core_coupling on the extracted core; the x_shield_removed fault moves it to 0.40 fF
    * - D5
      - Settled states chosen by file age or by corner name could be stale or foreign.
      - medium
