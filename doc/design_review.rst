@@ -6,7 +6,7 @@ alone, found the cases below before design (R1 to R11) and after the first plan 
 row is a case that held for the plan, with its severity, the fix that the design carries and the bench or
 run that covers it in this project. A bench named here runs at all four corners in CI unless its row in the
 specification names fewer. The later sections hold the review of the first cut (C1 to C12), of the changed
-plan (D1 to D5) and of the fix for the collapsed state (K1, K2, L1 to L3).
+plan (D1 to D5), of the fix for the collapsed state (K1, K2, L1 to L3) and of the drawn core (E1 to E3).
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,10 @@ and 85 C, its measurement code and runs inside the specification's ranges that C
        common mode moves 0.6 mV over the last 5 ns of p2 at tt. The dip at the start of p2 is as before,
        since it is charge from the p2 switches and faster than the loop. The switched-capacitor refresh
        still brings the common mode back over several samples at ss, so the 2 mV guard of C5 rejects
-       recovery from 0 V at ss_cold and startup at ss_hot; still open.
+       recovery from 0 V at ss_cold and startup at ss_hot. Refresh capacitors of 50 fF in place of 25 fF
+       brought recovery at ss_cold under the guard (1.95 mV) but left startup at ss_hot at 2.01 mV, and
+       75 fF gave 2.74 mV, since each refresh then kicks cmref harder; neither was kept, and the case is
+       still open.
      - step prints cm_tail_mv; stability prints the CM loop gain
    * - C8
      - Decode cells of the reference DAC reached 1.45 to 1.47 V from gate to drain at 1.32 V.
@@ -299,3 +302,41 @@ change.
      - low
      - The claim is not made.
      - stability
+
+Drawn core
+----------
+
+Cases found while the core was drawn and extracted, with the extracted figures of signoff/rovane_core.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - Top plates joined on TopMetal1 buses between the rows of the array coupled xp 15 fF more to csp than
+       to cfp, about 2.5% of the Cs to Cf ratio.
+     - high
+     - The top plates are joined on TopMetal2 lanes over the plates, with the trunks inside the outer
+       columns and a cf strip under each exit. The net imbalance, (C(x, cs) - C(x, cs of the other side)) -
+       (C(x, cf) - C(x, cf of the other side)), is 0.36 fF on xp and 0.59 fF on xn, 0.06% and 0.10% of
+       600 fF.
+     - core_gain_error on the extracted core at every corner
+   * - E2
+     - The extraction's wire loads are far above the schematic's estimates: 113 fF on each first-stage
+       output of the OTA against 8, 120 fF on each output against 15, 134 fF on the tail against 5.
+     - medium
+     - None in the schematic yet; the core's own rows run extracted, and the stage benches stay on the
+       schematic, as listed in signoff/pending.
+     - core_step and core_gain at every corner
+   * - E3
+     - Each summing node couples 2.2 fF to its own output inside the sampler, where the early switch's
+       output stubs cross x.
+     - high
+     - The off copy of the early switch crosses x the same way towards the other output, and a vss track
+       lies between x and the output tracks; net 0.0035 fF a side.
+     - core_coupling; the x_shield_removed fault

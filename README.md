@@ -23,8 +23,9 @@ makes the non-overlapping phases, with an early phase for bottom-plate sampling.
 
 ## Results
 
-Every row of the specification, with its limit and its worst figure at each corner. All figures come from the
-schematic with estimated wire loads, since no block is drawn yet. They come from one `signoff run` of the
+Every row of the specification, with its limit and its worst figure at each corner. The stage's figures
+come from the schematic with estimated wire loads; the drawn core is simulated extracted in its own
+configuration (see Layout below), and the stage benches do not use it yet. They come from one `signoff run` of the
 merged netlists with -j 6, and, where a row needed a bench fix or a longer settled state after that run, from
 `signoff sim` of the same bench at that corner (stability at tt and ss_cold, noise, step and ramp at
 ss_cold). Stability at ss_hot and ff_cold was not rerun after the fix of its bench; CI prints it. A threshold
@@ -96,11 +97,60 @@ the nominal state; their residue errors are given all the same.
 | 9 | 0.4960 | 0.848 | no (5.98 mV) |
 | 10 | 0.3604 | 1.171 | no (2.80 mV) |
 
+## Layout
+
+The core is drawn in Magic by layout/rovane_core.tcl, which sources one script for each block (sampler,
+cap_array, ota, cmfb and bias), places the blocks and wires them. Every device comes from the kit's
+generators. The floorplan is mirror-symmetric: the p-side sampler on the left, its flipped copy on the right,
+the 6 x 6 capacitor array between them with its dummy ring, the OTA below the array and the bias and CMFB
+below the OTA. Each summing node leaves its sampler low, climbs beside the array to its pin and drops to the
+OTA's input above the OTA, away from every output and clock line. The clocks enter on a bus above the
+samplers and the array, and the lines that the CMFB and OTA need come down outside the p-side sampler. The
+outputs, references and bias lines share one channel below the OTA, and vss and vdd run on metal4 rails
+down both sides.
+
+`make layout` writes build/layout/rovane_core.gds, adds the EXTBlock and nSD layers that Magic leaves out of
+its poly resistors (layout/resistor_layers.py), extracts the core through signoff with layout/extract.toml,
+and merges the fingers of each transistor into one multi-finger device (scripts/merge_fingers.py), which is
+the netlist that signoff/rovane_core.toml simulates. `make rules` measures the latch-up tie distance and the
+wide-metal spacing rules on the GDS.
+
+![drawn core](doc/plots/rovane_core_layout.png)
+
+The plot is made by `python3 layout/plot.py build/layout/rovane_core.gds doc/plots/rovane_core_layout.png
+--width 700` from this commit's build.
+
+| figure | value | run |
+| --- | --- | --- |
+| size | 288.6 x 331.8 um, 95,733 um2 | signoff run signoff/rovane_core.toml --only drc,lvs,pex |
+| DRC, kit KLayout deck | clean | same |
+| LVS, netgen against the schematic less its wire loads | match | same |
+| farthest N+ from a substrate tie (LU.b, at most 20 um) | 7.881 um | make rules |
+| least space beside wide Metal1, Metal3, Metal4 | 0.420, 0.250, 0.300 um (limits 0.22, 0.24, 0.24) | make rules |
+| least space beside very wide Metal5 | 0.800 um (limit 0.6) | make rules |
+| C(xp, outp), C(xp, outn), net (core_coupling, at most 0.2 fF) | 2.2263, 2.2228, 0.0035 fF; the n side the same | coupling bench, merged extraction |
+| core_residue_error at tt (at most 1 mV) | 0.0692 mV | signoff sim signoff/rovane_core.toml core_step --corner tt, merged extraction |
+| the same, Magic's netlist before merging | 0.1009 mV | the same bench before the merged netlist was set |
+| the same, schematic | 0.1728 mV over three steps | the same bench with --schematic, before its run was lengthened to a fourth step |
+
+The wide-metal rules find no pair of Metal2 or TopMetal2 lines, and no very wide line on Metal1 to Metal4,
+within twice their spacing. The merged and unmerged extractions differ by 0.03 mV in residue error and 0.8
+mV in output common mode at tt, which is the size of the difference between the kit's finger-by-finger and
+multi-finger treatment of the same transistors. The extraction's wire loads are well above the schematic's
+estimates on the OTA's first-stage outputs (113 fF against 8), its outputs (120 fF against 15) and its tail
+(134 fF against 5), and on the sampler's gate (25 fF against 5), so the stage figures above are to be read
+as schematic figures until the stage benches run extracted (listed in signoff/pending).
+
+The planted layout fault (tests/faults/x_shield_removed.patch) drops the vss track between x and the output
+tracks in the sampler; its extracted net coupling is 0.40 fF a side, which the core_coupling row catches.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every row of the
 specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, which is where the stage stands.
+that everything that failed is on the pending list, which is where the stage stands. There are two
+configurations: signoff/rovane.toml holds the stage's rows on the schematic, and signoff/rovane_core.toml
+holds the drawn core's DRC, LVS, its extracted residue error at every corner and its coupling row.
 
 ## Set-up
 
@@ -111,13 +161,15 @@ each sample's input, residue, code and error. The second builds everything and p
     make test
 
 `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner, and `make signoff` runs the whole
-sign-off. The transient benches start from a settled state of their own point (corner, supply, temperature
+sign-off of the stage. `make build` also draws the core with Magic and extracts it, and `make rules`
+measures the kit's latch-up and wide-metal rules on its GDS; `signoff sim signoff/rovane_core.toml
+core_step --corner tt` runs the core's own bench on its extraction. The transient benches start from a settled state of their own point (corner, supply, temperature
 and mode) in benches/states/, and the small-signal benches from the core state of the same point. `make
 settle` writes them (about 6 minutes on 8 cores), and must run again after a change to a netlist or to the
 phase generator. Each state carries a stamp of the netlists and of its point, `make test` fails on a stale
 state, and the post of every settled bench rejects a state whose stamp is not that of its own run. CI runs
-`.ci/run`, which installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
-configuration in signoff/ and prints signoff/pending.
+`.ci/run`, which installs what it uses, builds from source, runs `make test` and `make rules`, runs `signoff
+run` on each configuration in signoff/ and prints signoff/pending.
 
 Two longer runs stay outside CI. `make crossings` runs step, gain and stress at the crossings of the
 specification's ranges, and recovery at ff, 1.08 V and 85 C, each from a settled state of its own, into
@@ -132,7 +184,7 @@ into build/mismatch/results.md.
 | rtl/ | the phase generator in SystemVerilog |
 | benches/ | the ngspice testbenches of the specification's rows; benches/states/ holds the settled states, written by scripts/settle.py; benches/blocks/ holds block-level benches |
 | measure/ | post-processing of the benches (residue and codes, held-sample spectrum, gain, stress search, start-up, recovery, common-mode settling, settled-state stamps) |
-| layout/ | the measurement of the latch-up tie distance and the wide-metal spacing rules on a GDS |
+| layout/ | the Magic scripts of the core and its blocks, the resistor layer fix, the rule measurement, the layout plot and the extraction configuration |
 | scripts/ | blocksim (one deck at one corner, crossings included), settle, loop_core, crossings, mismatch, benchmark |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the post-processing and scripts, with their cases; tests/faults/ holds the planted faults |
