@@ -11,11 +11,14 @@ CORE_BLOCKS := sampler cap_array ota cmfb bias
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build layout rules test states bench ramp signoff settle benchmark crossings mismatch clean
+.PHONY: all build stage layout rules test states bench ramp signoff settle benchmark crossings mismatch clean
 
 all: build
 
-build: $(VVP) build/stress_save.sp build/rovane_core_loop.sp layout
+build: stage layout
+
+# what the stage benches need, which simulate the core's schematic
+stage: $(VVP) build/stress_save.sp build/rovane_core_loop.sp
 
 layout: build/layout/rovane_core.gds $(CORE_BLOCKS:%=build/lvs/%.sp) build/extracted/rovane_core_merged.spice
 

@@ -161,7 +161,7 @@ each sample's input, residue, code and error. The second builds everything and p
     make test
 
 `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner, and `make signoff` runs the whole
-sign-off of the stage. `make build` also draws the core with Magic and extracts it, and `make rules`
+sign-off of the stage. `make stage` builds what the stage benches need, `make build` also draws the core with Magic and extracts it, and `make rules`
 measures the kit's latch-up and wide-metal rules on its GDS; `signoff sim signoff/rovane_core.toml
 core_step --corner tt` runs the core's own bench on its extraction. The transient benches start from a settled state of their own point (corner, supply, temperature
 and mode) in benches/states/, and the small-signal benches from the core state of the same point. `make
