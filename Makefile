@@ -11,7 +11,7 @@ CORE_BLOCKS := sampler cap_array ota cmfb bias
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build stage layout rules test states bench ramp signoff settle benchmark crossings mismatch clean
+.PHONY: all build stage layout rules test states bench ramp signoff settle benchmark crossings mismatch extracted clean
 
 all: build
 
@@ -93,6 +93,10 @@ crossings: build
 # step at tt over ten fixed-seed mismatch samples, into build/mismatch/results.md
 mismatch: build states
 	$(PYTHON) scripts/mismatch.py
+
+# the stage benches on the extracted core at one corner, outside CI, into build/extracted_stage/results_CORNER.md
+extracted: layout
+	$(PYTHON) scripts/extracted_stage.py --corner $(CORNER)
 
 benchmark: build
 	scripts/benchmark.sh $(CORNER)

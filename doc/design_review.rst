@@ -340,3 +340,12 @@ Cases found while the core was drawn and extracted, with the extracted figures o
      - The off copy of the early switch crosses x the same way towards the other output, and a vss track
        lies between x and the output tracks; net 0.0035 fF a side.
      - core_coupling; the x_shield_removed fault
+   * - E4
+     - On the extracted core at tt the init line, 145 fF of wiring beside p2_b (38 fF) and init_b (46 fF) and
+       driven by an inv_1, fell 0.2 V below ground at each fall of p2_b: 1.406 V from gate to source on the
+       OTA's init inverter, against 1.40 V.
+     - high
+     - The init path of the phase driver is sized for a 150 fF line (xe2 and xe4 inv_16), and init and
+       init_b keep two track pitches from their neighbours in the layout. Extracted stress reads 1.278 V
+       at tt and 1.390 V at ff_cold.
+     - make extracted (stress at tt), scripts/extracted_stage.py --corner ff_cold --bench stress

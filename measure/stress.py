@@ -60,8 +60,9 @@ def inside(devices, instance):
 
 def early_peaks(devices, vectors):
     """Peak gate-to-x and gate-to-out voltage of the early switches, each as (volts, device, time). The switch's
-    drain is x and its source is out."""
-    switches = [device for device in devices if device.path.rsplit(".", 1)[-1] == EARLY_SWITCH]
+    drain is x and its source is out. A flat netlist, such as the extracted core, names the switch with its
+    instance path joined by underscores (xsample_p_xearly)."""
+    switches = [device for device in devices if re.fullmatch(rf"(\w+_)?{EARLY_SWITCH}", device.path.rsplit(".", 1)[-1])]
     if not switches:
         raise BadData(f"no early switch ({EARLY_SWITCH}) among the devices")
     time = record_time(vectors)

@@ -58,16 +58,19 @@ def post_text(folder):
     return "; ".join(lines) if lines else "no post output"
 
 
+def bench_figures(folder, bench):
+    """(bench, row, figure, where) of each row that one signoff sim run judged, or one line that says why none."""
+    values = folder / "spec/values.csv"
+    rows = list(csv.DictReader(open(values))) if values.exists() else []
+    if not rows:
+        return [(bench, "", "", f"not judged: {post_text(folder)}")]
+    return [(bench, row["row"], f'{float(row["value"]):.4g} {row["unit"]}', row["where"]) for row in rows]
+
+
 def judge(point, out):
     results = []
     for bench in BENCHES + EXTRA.get(point, []):
-        folder = out / point / bench
-        values = folder / "spec/values.csv"
-        rows = list(csv.DictReader(open(values))) if values.exists() else []
-        if not rows:
-            results.append((bench, "", "", f"not judged: {post_text(folder)}"))
-        for row in rows:
-            results.append((bench, row["row"], f'{float(row["value"]):.4g} {row["unit"]}', row["where"]))
+        results += bench_figures(out / point / bench, bench)
     return point, results
 
 

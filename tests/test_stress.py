@@ -10,6 +10,7 @@ from measure import netlist, stress
 from measure.waveforms import BadData
 
 DECK = Path(__file__).parent / "cases" / "stress_stage.sp"
+FLAT = Path(__file__).parent / "cases" / "stress_flat.sp"
 VDD = 1.2
 TIME = np.linspace(0, 200e-9, 401)
 LATE = TIME > 150e-9
@@ -38,13 +39,13 @@ def stage(gate_x=(1.0, 1.0), gate_out=(0.9, 0.9), outputs=(0.6, 0.6), fall=100e-
     return vectors
 
 
-def run(*plots, extra=()):
+def run(*plots, extra=(), deck=DECK):
     with tempfile.TemporaryDirectory() as folder:
         raw = Path(folder) / "stress.raw"
         raw.write_bytes(b"".join(plot_bytes(vectors) for vectors in plots))
         out = io.StringIO()
         with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
-            code = stress.main([str(DECK), str(raw), "--under", "xstage", *extra])
+            code = stress.main([str(deck), str(raw), "--under", "xstage", *extra])
     figures = {}
     for line in out.getvalue().splitlines():
         if " = " in line and not line.startswith("#"):
@@ -70,6 +71,18 @@ class Worst(unittest.TestCase):
             self.assertAlmostEqual(figures["early_gate_x_v"], 1.31, places=6)
             side = "xp" if gate_x[0] > gate_x[1] else "xn"
             self.assertIn(f"gate to x: xstage.{side}.xearly 1.3100 V", text)
+
+    def test_flat_names_of_the_extracted_core(self):
+        for gate_x in ((1.31, 1.22), (1.22, 1.31)):
+            code, figures, text = run(stage(gate_x=gate_x), stage(offset=-0.01), deck=FLAT)
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["early_gate_x_v"], 1.31, places=6)
+            side = "xp" if gate_x[0] > gate_x[1] else "xn"
+            self.assertIn(f"gate to x: xstage.{side}_xearly 1.3100 V", text)
+        devices = stress.inside(netlist.devices(FLAT), "xstage")
+        vectors = stage()
+        found = {path for _, path, _ in stress.early_peaks(devices, vectors).values()}
+        self.assertTrue(found <= {"xstage.xp_xearly", "xstage.xn_xearly"}, found)
 
     def test_gate_to_out_apart_from_gate_to_x(self):
         for gate_out in ((1.12, 0.95), (0.95, 1.12)):

@@ -16,8 +16,6 @@ vinput_n sign 0 {vcm-0.125}
 .save @n.xstage.xcore.xota.xm3b.nsg13_lv_nmos[vds] @n.xstage.xcore.xota.xm3b.nsg13_lv_nmos[vdss]
 .save @n.xstage.xcore.xota.xm13a.nsg13_lv_nmos[vds] @n.xstage.xcore.xota.xm13a.nsg13_lv_nmos[vdss]
 .save @n.xstage.xcore.xota.xm13b.nsg13_lv_nmos[vds] @n.xstage.xcore.xota.xm13b.nsg13_lv_nmos[vdss]
-.save @n.xstage.xcore.xota.xm11a.nsg13_lv_nmos[vds] @n.xstage.xcore.xota.xm11a.nsg13_lv_nmos[vdss]
-.save @n.xstage.xcore.xota.xm11b.nsg13_lv_nmos[vds] @n.xstage.xcore.xota.xm11b.nsg13_lv_nmos[vdss]
 .save @n.xstage.xcore.xota.xm12a.nsg13_lv_nmos[vds] @n.xstage.xcore.xota.xm12a.nsg13_lv_nmos[vdss]
 .save @n.xstage.xcore.xota.xm12b.nsg13_lv_nmos[vds] @n.xstage.xcore.xota.xm12b.nsg13_lv_nmos[vdss]
 .save @n.xstage.xcore.xota.xm5a.nsg13_lv_pmos[vds] @n.xstage.xcore.xota.xm5a.nsg13_lv_pmos[vdss]
@@ -49,7 +47,7 @@ let least = 1e3
 set least_device = none
 foreach phase sample amplify
   let moment = instant_{$phase}
-  foreach entry xmt.nsg13_lv_nmos xm1a.nsg13_lv_nmos xm1b.nsg13_lv_nmos xm3a.nsg13_lv_nmos xm3b.nsg13_lv_nmos xm13a.nsg13_lv_nmos xm13b.nsg13_lv_nmos xm11a.nsg13_lv_nmos xm11b.nsg13_lv_nmos xm12a.nsg13_lv_nmos xm12b.nsg13_lv_nmos xm5a.nsg13_lv_pmos xm5b.nsg13_lv_pmos xm7a.nsg13_lv_pmos xm7b.nsg13_lv_pmos xm8a.nsg13_lv_pmos xm8b.nsg13_lv_pmos xm9a.nsg13_lv_pmos xm9b.nsg13_lv_pmos
+  foreach entry xmt.nsg13_lv_nmos xm1a.nsg13_lv_nmos xm1b.nsg13_lv_nmos xm3a.nsg13_lv_nmos xm3b.nsg13_lv_nmos xm13a.nsg13_lv_nmos xm13b.nsg13_lv_nmos xm12a.nsg13_lv_nmos xm12b.nsg13_lv_nmos xm5a.nsg13_lv_pmos xm5b.nsg13_lv_pmos xm7a.nsg13_lv_pmos xm7b.nsg13_lv_pmos xm8a.nsg13_lv_pmos xm8b.nsg13_lv_pmos xm9a.nsg13_lv_pmos xm9b.nsg13_lv_pmos
     let room_trace = abs(@n.xstage.xcore.xota.{$entry}[vds]) - abs(@n.xstage.xcore.xota.{$entry}[vdss])
     let captured = -1e3
     meas tran captured find room_trace at=$&moment

@@ -39,3 +39,42 @@ captured level was 0.365 V), and kT alone adds about 9% there, so 27 C must reac
 further 20% of Cc and tail current moved the total by under 1 uV in a .noise run at tt, since the
 second-stage part stays. The next steps are a second stage whose sinks carry less gm than xm9, and
 first-stage loads with their own common-mode control, so that they can leave weak inversion.
+
+Third attempt
+-------------
+
+The .noise spectra of each device, integrated from the same states at tt and 27 C, give these shares of the
+sampled noise power:
+
+=================================  ========  =======
+device                             sampling  amplify
+=================================  ========  =======
+nulling resistors (xrza, xrzb)     27%       20%
+second-stage PMOS (xm9)            21%       18%
+sinks (xm12)                       10%       8%
+first-stage loads (xm7, xm8)       19%       22%
+input pair (xm1)                   11%       13%
+early switch                       4%
+=================================  ========  =======
+
+Most of it lies between 100 MHz and 1 GHz, above the reset-loop crossing, so the second stage's part goes as
+kT on the output load times gamma (1 + gm12 / gm9) plus Rz gm9 (gm9 4.14 mS, gm12 3.59 mS, Rz gm9 about 2).
+Two changes were run with blocksim on the schematic (sampling, amplify and total in uVrms):
+
+==========================================================  =====================  =====================
+change                                                      tt, 27 C               tt, 85 C
+==========================================================  =====================  =====================
+none                                                        159.4, 119.2, 199.0    176.4, 133.6, 221.3
+Cc from the cascode sources (s5) to the outputs, no Rz      228.0, 149.9, 272.9    232.8, 158.7, 281.7
+second stage 1.6 times wider, Rz 0.35 kohm, 125 fF across   151.0, 103.2, 182.8    167.1, 115.4, 203.05
+the outputs (two crossed cap_cmim)
+==========================================================  =====================  =====================
+
+The cascode compensation widened the reset loop to 397 MHz with 28.7 deg of margin at tt, since gm5 / Cc is
+only about 120 MHz, and its peaking outweighed the resistor noise it removed. The scaled second stage (xm9
+350 um, xm13 385 um, xm12 76 um, the bias replica scaled alike) kept the step residue error at 0.126 mV at
+ss_cold and 0.235 mV at ff_cold, the differential margins at 57.9 and 76.0 deg at tt and 57.0 and 74.4 deg
+at ss_cold, and 1.41 mW of supply power at tt, but still misses 85 C by 3 uV. One more step of the same
+scaling costs margin that ss_cold no longer has, so the next change must cut the first stage's part too
+(loads out of weak inversion with their own common-mode control, or more Cc with more tail current). The
+scaled second stage is not in the netlists, since the drawn core would have to follow it.
