@@ -330,9 +330,9 @@ Cases found while the core was drawn and extracted, with the extracted figures o
      - The extraction's wire loads are far above the schematic's estimates: 113 fF on each first-stage
        output of the OTA against 8, 120 fF on each output against 15, 134 fF on the tail against 5.
      - medium
-     - None in the schematic yet; the core's own rows run extracted, and the stage benches stay on the
-       schematic, as listed in signoff/pending.
-     - core_step and core_gain at every corner
+     - None in the schematic yet; the core's own rows run extracted, and the stage benches run on the
+       extracted core outside CI (make extracted), as listed in signoff/pending.
+     - core_step and core_gain at every corner; make extracted at tt
    * - E3
      - Each summing node couples 2.2 fF to its own output inside the sampler, where the early switch's
        output stubs cross x.

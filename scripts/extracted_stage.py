@@ -128,6 +128,8 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="judge the runs already in the folder")
     args = parser.parse_args()
     benches = args.bench or BENCHES
+    # signoff sim runs in the copy, so the run folders are given as absolute paths
+    args.out = args.out.resolve()
     tree = args.out / "tree"
     if not args.reuse:
         if not EXTRACTED.is_file():

@@ -25,7 +25,8 @@ makes the non-overlapping phases, with an early phase for bottom-plate sampling.
 
 Every row of the specification, with its limit and its worst figure at each corner. The stage's figures
 come from the schematic with estimated wire loads; the drawn core is simulated extracted in its own
-configuration (see Layout below), and the stage benches do not use it yet. They come from one `signoff run` of the
+configuration (see Layout below), and `make extracted` runs the stage benches on it outside CI (see Stage
+benches on the extracted core). They come from one `signoff run` of the
 merged netlists with -j 6, and, where a row needed a bench fix or a longer settled state after that run, from
 `signoff sim` of the same bench at that corner (stability at tt and ss_cold, noise, step and ramp at
 ss_cold). Stability at ss_hot and ff_cold was not rerun after the fix of its bench; CI prints it. A threshold
@@ -122,7 +123,7 @@ The plot is made by `python3 layout/plot.py build/layout/rovane_core.gds doc/plo
 
 | figure | value | run |
 | --- | --- | --- |
-| size | 288.6 x 331.8 um, 95,733 um2 | signoff run signoff/rovane_core.toml --only drc,lvs,pex |
+| size | 293.8 x 334.6 um, 98,281 um2 | signoff run signoff/rovane_core.toml --only drc,lvs,pex |
 | DRC, kit KLayout deck | clean | same |
 | LVS, netgen against the schematic less its wire loads | match | same |
 | farthest N+ from a substrate tie (LU.b, at most 20 um) | 7.881 um | make rules |
@@ -138,11 +139,56 @@ within twice their spacing. The merged and unmerged extractions differ by 0.03 m
 mV in output common mode at tt, which is the size of the difference between the kit's finger-by-finger and
 multi-finger treatment of the same transistors. The extraction's wire loads are well above the schematic's
 estimates on the OTA's first-stage outputs (113 fF against 8), its outputs (120 fF against 15) and its tail
-(134 fF against 5), and on the sampler's gate (25 fF against 5), so the stage figures above are to be read
-as schematic figures until the stage benches run extracted (listed in signoff/pending).
+(134 fF against 5), and on the sampler's gate (25 fF against 5), so the stage figures above are schematic
+figures; the next section gives the stage benches on the extracted core.
 
 The planted layout fault (tests/faults/x_shield_removed.patch) drops the vss track between x and the output
 tracks in the sampler; its extracted net coupling is 0.40 fF a side, which the core_coupling row catches.
+
+## Stage benches on the extracted core
+
+`make extracted` runs the stage benches of signoff/rovane.toml on the extracted core outside CI
+(scripts/extracted_stage.py). A copy of the project takes the merged extraction as its core netlist, with
+each transistor that one schematic transistor matches named and turned as in the schematic (159 of 165; the
+other six are shorted dummies), the benches' names below the core flattened as Magic names the nets
+(xcore.xota.o1a becomes xcore.xota_o1a), and settled states written from the extracted core. The other
+blocks stay schematics. The figures below come from this commit: `make extracted` at tt (18 minutes of wall
+time, 51 CPU-minutes), and `scripts/extracted_stage.py --bench stress` at the other corners.
+
+| row | limit | extracted core, tt | schematic, tt (CI) |
+| --- | --- | --- | --- |
+| residue_error (step) | at most 1 mV | 0.1335 | see Results |
+| gain_error | at most 0.1 % | 0.0279 | see Results |
+| function_typical (ramp) | at most 1 mV | 0.3325 | see Results |
+| function_corners | at most 0 | 0 | see Results |
+| sfdr | at least 64 dB | 89.16 | see Results |
+| power | at most 3 mW | 1.095 | see Results |
+| startup | at most 5 us | 2.696 | see Results |
+| noise at 85 C | at most 200 uVrms | 211.75 (169.22 sampling, 127.29 amplify) | 221.3 |
+| noise at 27 C | at most 200 uVrms | not judged | 199.0 |
+| stability (four margins) | 55 and 45 deg | not judged | see Results |
+| recovery | at most 1 mV | 0.0964 from VDD; from 0 V not judged | see Results |
+
+| corner | gate_stress, extracted core (at most 1.40 V) | worst device |
+| --- | --- | --- |
+| tt | 1.278 | the OTA's halt inverter (xota_xdh1, xota_xdh2), gate to drain |
+| ss_cold | 1.248 | |
+| ss_hot | 1.225 | |
+| ff_cold | 1.390 | the phase driver's p1e stage (xb2), gate to drain, as on the schematic |
+
+Three runs were not judged. The noise run at 27 C and the stability run stopped at the operating point of
+their transient, which starts from the settled core state: gmin and source stepping failed. Left out, the
+initial conditions of either the bias block's nodes or the OTA's tail and second-stage sources let it
+converge, so two of the state's values contend on the flat netlist; with all internal nodes of the blocks
+left out, the stability deck converges and reads 61.6, 78.3, 108.2 and 111.5 deg (blocksim at tt on the
+same copy), but that is not the bench as run. The recovery run from 0 V stopped at 648 ns with a time step
+too small. Before the fix of the init line below, the same benches on the extracted core read 61.63, 78.34,
+108.0 and 111.5 deg at tt, and the noise deck converged at 27 C with a 100 Gohm node shunt at 190.4 uVrms.
+
+The extracted stress bench first read 1.406 V at tt: init, 145 fF of drawn clock bus beside p2_b and init_b
+and driven by an inv_1, was pulled 0.2 V below ground by each fall of p2_b. The init path of the phase
+driver is now sized for its line, and init and init_b keep two track pitches from their neighbours (see
+the design failure note "init kicked past the rails by the drawn clock bus").
 
 ## Sign-off
 
@@ -171,10 +217,14 @@ state, and the post of every settled bench rejects a state whose stamp is not th
 `.ci/run`, which installs what it uses, builds from source, runs `make test` and `make rules`, runs `signoff
 run` on each configuration in signoff/ and prints signoff/pending.
 
-Two longer runs stay outside CI. `make crossings` runs step, gain and stress at the crossings of the
+Three longer runs stay outside CI. `make crossings` runs step, gain and stress at the crossings of the
 specification's ranges, and recovery at ff, 1.08 V and 85 C, each from a settled state of its own, into
 build/crossings/results.md. `make mismatch` runs the step bench at tt over ten fixed-seed mismatch samples
-into build/mismatch/results.md.
+into build/mismatch/results.md. `make extracted CORNER=tt` runs every stage bench on the extracted core at
+one corner into build/extracted_stage/results_tt.md (see below), and `python3 scripts/extracted_stage.py
+--corner ff_cold --bench stress --out build/extracted_stage_ff_cold` runs a chosen bench at another corner.
+`python3 scripts/blocksim.py DECK --corner tt --core build/extracted/rovane_core_merged.spice` runs one deck
+with the extraction in place of the core's schematic.
 
 ## Layout of the repository
 
@@ -185,7 +235,7 @@ into build/mismatch/results.md.
 | benches/ | the ngspice testbenches of the specification's rows; benches/states/ holds the settled states, written by scripts/settle.py; benches/blocks/ holds block-level benches |
 | measure/ | post-processing of the benches (residue and codes, held-sample spectrum, gain, stress search, start-up, recovery, common-mode settling, settled-state stamps) |
 | layout/ | the Magic scripts of the core and its blocks, the resistor layer fix, the rule measurement, the layout plot and the extraction configuration |
-| scripts/ | blocksim (one deck at one corner, crossings included), settle, loop_core, crossings, mismatch, benchmark |
+| scripts/ | blocksim (one deck at one corner, crossings included), settle, loop_core, crossings, mismatch, extracted_stage, benchmark |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the post-processing and scripts, with their cases; tests/faults/ holds the planted faults |
 | doc/ | the design review and the notes on design failures |
