@@ -2,10 +2,8 @@
 .include $ROOT/build/rovane_core_loop.sp
 .include $ROOT/benches/states/core.sp
 
-* a 100 Gohm shunt on every node lets the operating point of the transient converge at ss_cold, and on the extracted
-* core at tt, where 1 Tohm did not; on a summing node (0.4 pF) its pole is at 4 Hz, and it moves the schematic's
-* noise at tt by 0.07 uVrms
-.option rshunt=1e11
+* a 1 Tohm shunt on every node lets the operating point of the transient converge at ss_cold; it is open from 1 kHz up
+.option rshunt=1e12
 
 * supply, references and a mid-scale input
 * the source resistances are the bench's, so they make no noise

@@ -345,7 +345,6 @@ Cases found while the core was drawn and extracted, with the extracted figures o
        driven by an inv_1, fell 0.2 V below ground at each fall of p2_b: 1.406 V from gate to source on the
        OTA's init inverter, against 1.40 V.
      - high
-     - The init path of the phase driver is sized for a 150 fF line (xe2 and xe4 inv_16), and init and
-       init_b keep two track pitches from their neighbours in the layout. Extracted stress reads 1.278 V
-       at tt and 1.390 V at ff_cold.
+     - init and init_b keep two track pitches from their neighbours in the layout, which halves their
+       coupling to p2_b and to each other; a stronger init driver was tried and not kept.
      - make extracted (stress at tt), scripts/extracted_stage.py --corner ff_cold --bench stress

@@ -25,12 +25,11 @@ xd2 p2e p2e_n vdd vss sg13g2_inv_4 $ 50 ff
 xd3 p2e_m p2e_n vdd vss sg13g2_inv_4 $ drives xd4
 xd4 p2e_b p2e_m vdd vss sg13g2_inv_8 $ 50 ff, matched to xd2
 
-* init, 150 ff a line: the drawn clock bus runs init beside p2_b (38 ff) and init_b (46 ff), and an inv_1 let
-* the fall of p2_b pull init 0.2 v below ground, 1.41 v from gate to source on the OTA's init inverter
-xe1 init_n init_in vdd vss sg13g2_inv_4 $ drives xe2 and xe3
-xe2 init init_n vdd vss sg13g2_inv_16 $ 150 ff, an inv_8 still let p2_b lift init 85 mv over vdd at ff_cold
-xe3 init_m init_n vdd vss sg13g2_inv_8 $ drives xe4
-xe4 init_b init_m vdd vss sg13g2_inv_16 $ 110 ff, matched to xe2 through the extra stage
+* init, 10 ff a line
+xe1 init_n init_in vdd vss sg13g2_inv_1 $ drives xe2 and xe3
+xe2 init init_n vdd vss sg13g2_inv_1 $ 10 ff
+xe3 init_m init_n vdd vss sg13g2_inv_1 $ small, a larger stage overshoots init_m
+xe4 init_b init_m vdd vss sg13g2_inv_2 $ 10 ff, matched to xe2
 
 * latch
 * the delay is an rc of kit passives between inverters. the kit delay cells and bare

@@ -9,7 +9,9 @@ stability deck stopped at the operating point of their transient: dynamic gmin, 
 stepping all failed, with "trouble with node vdd" at the initial time point. The noise deck at 85 C
 converged from its own state (211.75 uVrms). The first run of the same benches, before the init line
 was resized and respaced, converged for stability at tt and failed for noise at 27 C; that noise run
-converged when the node shunt was lowered from 1 Tohm to 100 Gohm, which the small-signal benches now use.
+converged when the node shunt was lowered from 1 Tohm to 100 Gohm. With 100 Gohm and the states written
+after the init line was resized, the schematic's own stability and 27 C noise runs at tt stopped at their
+first time step in CI, so the small-signal benches keep 1 Tohm.
 
 Cause
 -----
@@ -23,5 +25,6 @@ schematic's hierarchy does not show.
 Fix
 ---
 
-None yet; the runs stand as not judged in the README's extracted table. The schematic benches are not
-affected.
+None yet; the runs stand as not judged in the README's extracted table. The next step is to give the
+blocks' internal nodes as .nodeset rather than .ic, keeping .ic on x, out, cmc and the held bootstrap
+nodes, which the op check still compares with the clocked levels.

@@ -19,15 +19,15 @@ so init fell 0.2 V below ground while p2_b fell.
 Fix
 ---
 
-Two changes. The init path of the phase driver is sized for a 150 fF line: xe1 an inv_4, xe2 an inv_16,
-xe3 an inv_8 and xe4 an inv_16. With xe2 an inv_8 the extracted stress bench read 1.280 V at tt but 1.407 V
-at ff_cold, where the rise of p2_b lifted init 85 mV above vdd for about 0.1 ns. With xe2 an inv_16 the
-sharper rise of init, 25 ps ahead of the fall of init_b, lifted init_b to 1.400 V at ff_cold, 1.408 V from
-gate to drain on the OTA's halt inverter (xota_xdh1, xota_xdh2).
-
-In the layout, init and init_b now keep two track pitches from their neighbours in the clock bus, in the
+In the layout, init and init_b keep two track pitches from their neighbours in the clock bus, in the
 columns that bring them down outside the p-side sampler and in the channel below the OTA. The extracted
 coupling of init to p2_b fell from 37.8 fF to 19.3 fF and of init to init_b from 46.4 fF to 24.1 fF, and
-the core grew by 2.8 um in height. The extracted stress bench then reads 1.278 V at tt and 1.390 V at
-ff_cold, where the worst device is the phase driver's p1e stage (xb2, gate to drain), as on the schematic.
-On the schematic the stress bench at ff_cold reads 1.385 V with the new driver, as before.
+the core grew by 2.8 um in height.
+
+A stronger init path in the phase driver was tried first and is not kept. With xe2 an inv_8 the extracted
+stress bench read 1.280 V at tt but 1.407 V at ff_cold, where the rise of p2_b lifted init 85 mV above vdd
+for about 0.1 ns. With xe1 an inv_4, xe2 and xe4 inv_16 and xe3 an inv_8, and the spacing above, it read
+1.278 V at tt and 1.390 V at ff_cold, but the schematic's stability run and 27 C noise run at tt then
+stopped at their first time step (trouble with node vdd), while a change of any one of those four sizes
+let them run. That sensitivity is numerical, and the driver keeps its first sizes until it is understood.
+The extracted stress figures with the first driver sizes and the spacing are in the README.

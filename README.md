@@ -183,12 +183,14 @@ converge, so two of the state's values contend on the flat netlist; with all int
 left out, the stability deck converges and reads 61.6, 78.3, 108.2 and 111.5 deg (blocksim at tt on the
 same copy), but that is not the bench as run. The recovery run from 0 V stopped at 648 ns with a time step
 too small. Before the fix of the init line below, the same benches on the extracted core read 61.63, 78.34,
-108.0 and 111.5 deg at tt, and the noise deck converged at 27 C with a 100 Gohm node shunt at 190.4 uVrms.
+108.0 and 111.5 deg at tt, and the noise deck, run with a 100 Gohm node shunt in place of the benches' 1
+Tohm, converged at 27 C at 190.4 uVrms.
 
 The extracted stress bench first read 1.406 V at tt: init, 145 fF of drawn clock bus beside p2_b and init_b
-and driven by an inv_1, was pulled 0.2 V below ground by each fall of p2_b. The init path of the phase
-driver is now sized for its line, and init and init_b keep two track pitches from their neighbours (see
-the design failure note "init kicked past the rails by the drawn clock bus").
+and driven by an inv_1, was pulled 0.2 V below ground by each fall of p2_b. init and init_b now keep two
+track pitches from their neighbours, and the phase driver keeps its sizes (see the design failure note
+"init kicked past the rails by the drawn clock bus"). The table above was run with a stronger init path in
+the phase driver, which is not kept; the stress figures with the kept driver follow.
 
 ## Sign-off
 
