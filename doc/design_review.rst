@@ -346,5 +346,7 @@ Cases found while the core was drawn and extracted, with the extracted figures o
        OTA's init inverter, against 1.40 V.
      - high
      - init and init_b keep two track pitches from their neighbours in the layout, which halves their
-       coupling to p2_b and to each other; a stronger init driver was tried and not kept.
+       coupling to p2_b and to each other; still 1.462 V at ff_cold extracted. A stronger init driver (xe2
+       and xe4 inv_16) gave 1.278 V at tt and 1.390 V at ff_cold but stopped the schematic's small-signal
+       runs at their first time step, so it is not kept; open.
      - make extracted (stress at tt), scripts/extracted_stage.py --corner ff_cold --bench stress

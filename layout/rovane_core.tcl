@@ -158,11 +158,8 @@ proc core_draw {} {
     set row_y 12.0
     set channel_y [expr {$row_y + max($by1 - $by0, $cy1 - $cy0) + 2.0}]
     set tracks {p2_b p2 p1_b p1 init init_b cmref nbias ncas ocas pcas cmc vrefn vrefp mid outn outp}
-    # init and init_b keep two pitches from their neighbours in the channel, the columns and the clock bus: an
-    # edge of p2_b, or of init before init_b follows it, kicked the other line past the rails
-    set spaced {init init_b}
     set pitch 1.4
-    set ota_y [expr {$channel_y + ([llength $tracks] + [llength $spaced]) * $pitch + 2.0}]
+    set ota_y [expr {$channel_y + [llength $tracks] * $pitch + 2.0}]
     set upper_y [expr {$ota_y + $oy1 - $oy0 + 6.0}]
     set upper_track [expr {$upper_y - 3.0}]
     set array_y [expr {$upper_y + 3.0}]
@@ -186,7 +183,6 @@ proc core_draw {} {
 
     set index 0
     foreach net $tracks {
-        if {$net in $spaced} { incr index }
         set track($net) [expr {$channel_y + 0.7 + $index * $pitch}]
         incr index
     }
@@ -258,7 +254,6 @@ proc core_draw {} {
     set clocks {p1 p1_b p1e p1e_b p2 p2_b init init_b}
     set index 0
     foreach net $clocks {
-        if {$net in $spaced} { incr index }
         set bus($net) [expr {$bus_y + $index * $pitch}]
         incr index
     }
@@ -268,7 +263,6 @@ proc core_draw {} {
         set n_x [core_drop xsample_n $net $bus($net)]
         set start $p_x
         if {[info exists track($net)]} {
-            if {$net in $spaced} { set outer_x [expr {$outer_x - 1.3}] }
             core_via $outer_x $bus($net)
             core_v $outer_x $bus($net) $track($net)
             core_via $outer_x $track($net)

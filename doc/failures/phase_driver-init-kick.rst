@@ -30,4 +30,8 @@ for about 0.1 ns. With xe1 an inv_4, xe2 and xe4 inv_16 and xe3 an inv_8, and th
 1.278 V at tt and 1.390 V at ff_cold, but the schematic's stability run and 27 C noise run at tt then
 stopped at their first time step (trouble with node vdd), while a change of any one of those four sizes
 let them run. That sensitivity is numerical, and the driver keeps its first sizes until it is understood.
-The extracted stress figures with the first driver sizes and the spacing are in the README.
+
+With the first driver sizes and the spacing alone, the extracted stress bench reads 1.462 V at ff_cold
+(xota_xdr1, gate to source, init kicked by p2_b), against 1.40 V, and its run at tt stopped at 3.63 us with
+a time step too small. The row is listed as missed on the extracted core. The fix is the stronger init path
+once the small-signal benches start robustly from their states.

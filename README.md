@@ -26,12 +26,11 @@ makes the non-overlapping phases, with an early phase for bottom-plate sampling.
 Every row of the specification, with its limit and its worst figure at each corner. The stage's figures
 come from the schematic with estimated wire loads; the drawn core is simulated extracted in its own
 configuration (see Layout below), and `make extracted` runs the stage benches on it outside CI (see Stage
-benches on the extracted core). They come from one `signoff run` of the
-merged netlists with -j 6, and, where a row needed a bench fix or a longer settled state after that run, from
-`signoff sim` of the same bench at that corner (stability at tt and ss_cold, noise, step and ramp at
-ss_cold). Stability at ss_hot and ff_cold was not rerun after the fix of its bench; CI prints it. A threshold
+benches on the extracted core). They come from the `signoff run` of signoff/rovane.toml in
+`.ci/run` on a clean clone at commit 4df2826, the last before this table was written. A threshold
 row gives the mean less and plus three sigma of 30 mismatch samples. The noise row is an estimate from .noise
-in each phase, since ngspice has no periodic noise analysis: 199.1 uVrms at tt and 27 C, 221.3 uVrms at 85 C.
+in each phase, since ngspice has no periodic noise analysis: 199.07 uVrms at tt and 27 C (159.37 sampling,
+119.30 amplify), 221.29 uVrms at 85 C (176.41 and 133.59).
 "not judged" marks a run whose post rejected it because the output common mode still moved more than 2 mV
 before the judged samples; its figure is given beside. Rows that miss, and rows and parts not built yet,
 stand in signoff/pending with their reasons.
@@ -40,18 +39,18 @@ stand in signoff/pending with their reasons.
 | --- | --- | --- | --- | --- | --- | --- |
 | function_typical | at most 1 mV | 0.2428 |  |  |  | met |
 | function_corners | at most 0 | 0 | 0 | 0 | 0 | met |
-| residue_error | at most 1 mV | 0.1962 | 0.135 | 0.1655 | 0.2858 | met |
-| gain_error | at most 0.1 % | 0.02657 | 0.0216 | 0.03899 | 0.02141 | met |
-| sfdr | at least 64 dB | 89.86 | 91.56 | 85.74 | 88.8 | met |
+| residue_error | at most 1 mV | 0.1962 | 0.135 | 0.1655 | 0.2859 | met |
+| gain_error | at most 0.1 % | 0.02655 | 0.02152 | 0.039 | 0.02141 | met |
+| sfdr | at least 64 dB | 89.88 | 91.6 | 85.75 | 88.8 | met |
 | noise | at most 200 uVrms | 221.3 |  |  |  | missed at 85 C |
-| gate_stress | at most 1.4 V | 1.253 | 1.243 | 1.181 | 1.385 | met |
+| gate_stress | at most 1.4 V | 1.253 | 1.243 | 1.181 | 1.385 | met; 1.462 at ff_cold on the extracted core, listed |
 | threshold_high | at least -60 and at most 60 mV | -24.8 to 29.1 | -27.3 to 31 |  |  | met |
 | threshold_low | at least -60 and at most 60 mV | -28.4 to 21.7 | -29.3 to 23.3 |  |  | met |
 | power | at most 3 mW | 1.085 |  |  |  | met |
-| dm_margin_sample | at least 55 deg | 63.04 | 62.29 |  |  | met where run |
-| dm_margin_amplify | at least 55 deg | 80.94 | 78.70 |  |  | met where run |
-| cm_margin_sample | at least 45 deg | 108.8 | 104.6 |  |  | met where run |
-| cm_margin_amplify | at least 45 deg | 113.3 | 108.7 |  |  | met where run |
+| dm_margin_sample | at least 55 deg | 63.04 | 62.29 | 62.56 | 61.82 | met |
+| dm_margin_amplify | at least 55 deg | 80.94 | 78.7 | 78.85 | 82.27 | met |
+| cm_margin_sample | at least 45 deg | 108.8 | 104.6 | 109.5 | 107.6 | met |
+| cm_margin_amplify | at least 45 deg | 113.3 | 108.7 | 113.1 | 112.3 | met |
 | startup | at most 5 us | 2.696 | 2.796 | 2.696 not judged | 2.796 | listed |
 | recovery (own row) | at most 1 mV | 0.1563 | 0.1210 not judged | 0.1589 | 0.1834 | listed |
 | model_agreement | at most 0.5 mVrms |  |  |  |  | not built |
@@ -123,7 +122,7 @@ The plot is made by `python3 layout/plot.py build/layout/rovane_core.gds doc/plo
 
 | figure | value | run |
 | --- | --- | --- |
-| size | 293.8 x 334.6 um, 98,281 um2 | signoff run signoff/rovane_core.toml --only drc,lvs,pex |
+| size | 288.6 x 331.8 um, 95,733 um2 | signoff run signoff/rovane_core.toml --only drc,lvs,pex |
 | DRC, kit KLayout deck | clean | same |
 | LVS, netgen against the schematic less its wire loads | match | same |
 | farthest N+ from a substrate tie (LU.b, at most 20 um) | 7.881 um | make rules |
@@ -152,22 +151,26 @@ tracks in the sampler; its extracted net coupling is 0.40 fF a side, which the c
 each transistor that one schematic transistor matches named and turned as in the schematic (159 of 165; the
 other six are shorted dummies), the benches' names below the core flattened as Magic names the nets
 (xcore.xota.o1a becomes xcore.xota_o1a), and settled states written from the extracted core. The other
-blocks stay schematics. The figures below come from this commit: `make extracted` at tt (18 minutes of wall
-time, 51 CPU-minutes), and `scripts/extracted_stage.py --bench stress` at the other corners.
+blocks stay schematics. The figures below come from `make extracted` at tt (18 minutes of wall time, 51
+CPU-minutes) and `scripts/extracted_stage.py --bench stress` at the other corners, run with a stronger init
+path in the phase driver and a 100 Gohm node shunt in the small-signal benches, neither of which is kept
+(see the end of this section).
 
 | row | limit | extracted core, tt | schematic, tt (CI) |
 | --- | --- | --- | --- |
 | residue_error (step) | at most 1 mV | 0.1335 | see Results |
-| gain_error | at most 0.1 % | 0.0279 | see Results |
+| gain_error | at most 0.1 % | 0.02655 | 0.02152 | 0.039 | 0.02141 | met |
 | function_typical (ramp) | at most 1 mV | 0.3325 | see Results |
 | function_corners | at most 0 | 0 | see Results |
-| sfdr | at least 64 dB | 89.16 | see Results |
+| sfdr | at least 64 dB | 89.88 | 91.6 | 85.75 | 88.8 | met |
 | power | at most 3 mW | 1.095 | see Results |
 | startup | at most 5 us | 2.696 | see Results |
 | noise at 85 C | at most 200 uVrms | 211.75 (169.22 sampling, 127.29 amplify) | 221.3 |
 | noise at 27 C | at most 200 uVrms | not judged | 199.0 |
 | stability (four margins) | 55 and 45 deg | not judged | see Results |
 | recovery | at most 1 mV | 0.0964 from VDD; from 0 V not judged | see Results |
+
+With the stronger init path that is not kept:
 
 | corner | gate_stress, extracted core (at most 1.40 V) | worst device |
 | --- | --- | --- |
@@ -190,7 +193,9 @@ The extracted stress bench first read 1.406 V at tt: init, 145 fF of drawn clock
 and driven by an inv_1, was pulled 0.2 V below ground by each fall of p2_b. init and init_b now keep two
 track pitches from their neighbours, and the phase driver keeps its sizes (see the design failure note
 "init kicked past the rails by the drawn clock bus"). The table above was run with a stronger init path in
-the phase driver, which is not kept; the stress figures with the kept driver follow.
+the phase driver, which is not kept; with the kept driver and the spacing, stress reads 1.462 V at ff_cold
+on the extracted core, against 1.40 V, and its run at tt stopped at 3.63 us with a time step too small
+(scripts/extracted_stage.py --bench stress at each of the two corners). The row is listed in signoff/pending.
 
 ## Sign-off
 
