@@ -343,10 +343,9 @@ Cases found while the core was drawn and extracted, with the extracted figures o
    * - E4
      - On the extracted core at tt the init line, 145 fF of wiring beside p2_b (38 fF) and init_b (46 fF) and
        driven by an inv_1, fell 0.2 V below ground at each fall of p2_b: 1.406 V from gate to source on the
-       OTA's init inverter, against 1.40 V.
+       OTA's init inverter, against 1.40 V, and 1.552 V at ff_cold.
      - high
-     - init and init_b keep two track pitches from their neighbours in the layout, which halves their
-       coupling to p2_b and to each other; still 1.462 V at ff_cold extracted. A stronger init driver (xe2
-       and xe4 inv_16) gave 1.278 V at tt and 1.390 V at ff_cold but stopped the schematic's small-signal
-       runs at their first time step, so it is not kept; open.
-     - make extracted (stress at tt), scripts/extracted_stage.py --corner ff_cold --bench stress
+     - Open. A stronger init driver, wider spacing of init and init_b in the clock bus, and both together
+       were run (best 1.390 V at ff_cold with both), but each left other benches unjudged, so none is
+       kept; listed in signoff/pending.
+     - make extracted (stress at tt); scripts/extracted_stage.py --corner ff_cold --bench stress

@@ -6,7 +6,8 @@ What failed
 
 The stress bench on the extracted core at tt (make extracted) read 1.406 V from gate to source on the OTA's
 init inverter (xota_xdr1) at 1950.5 ns, against the specification's 1.40 V, and 1.403 V from gate to drain on
-the phase driver's init stage (xe2). On the schematic the same bench reads 1.253 V at tt.
+the phase driver's init stage (xe2). On the schematic the same bench reads 1.253 V at tt. At ff_cold the extracted
+bench reads 1.552 V.
 
 Cause
 -----
@@ -19,19 +20,19 @@ so init fell 0.2 V below ground while p2_b fell.
 Fix
 ---
 
-In the layout, init and init_b keep two track pitches from their neighbours in the clock bus, in the
-columns that bring them down outside the p-side sampler and in the channel below the OTA. The extracted
-coupling of init to p2_b fell from 37.8 fF to 19.3 fF and of init to init_b from 46.4 fF to 24.1 fF, and
-the core grew by 2.8 um in height.
+Not fixed yet. Three changes were run, and none is kept:
 
-A stronger init path in the phase driver was tried first and is not kept. With xe2 an inv_8 the extracted
-stress bench read 1.280 V at tt but 1.407 V at ff_cold, where the rise of p2_b lifted init 85 mV above vdd
-for about 0.1 ns. With xe1 an inv_4, xe2 and xe4 inv_16 and xe3 an inv_8, and the spacing above, it read
-1.278 V at tt and 1.390 V at ff_cold, but the schematic's stability run and 27 C noise run at tt then
-stopped at their first time step (trouble with node vdd), while a change of any one of those four sizes
-let them run. That sensitivity is numerical, and the driver keeps its first sizes until it is understood.
+- The phase driver's init stage (xe2) as an inv_8: 1.280 V at tt, but 1.407 V at ff_cold, where the rise
+  of p2_b lifted init 85 mV above vdd for about 0.1 ns.
+- init and init_b two track pitches from their neighbours in the clock bus, in the columns that bring them
+  down outside the p-side sampler and in the channel below the OTA. The extracted coupling of init to p2_b
+  fell from 37.8 fF to 19.3 fF and of init to init_b from 46.4 fF to 24.1 fF. With the spacing and xe1 an
+  inv_4, xe2 and xe4 inv_16 and xe3 an inv_8, the bench read 1.278 V at tt and 1.390 V at ff_cold.
+- The spacing alone: 1.462 V at ff_cold, and the run at tt stopped at 3.63 us with a time step too small.
 
-With the first driver sizes and the spacing alone, the extracted stress bench reads 1.462 V at ff_cold
-(xota_xdr1, gate to source, init kicked by p2_b), against 1.40 V, and its run at tt stopped at 3.63 us with
-a time step too small. The row is listed as missed on the extracted core. The fix is the stronger init path
-once the small-signal benches start robustly from their states.
+The stronger driver stopped the schematic's stability run and 27 C noise run at tt at their first time step
+(trouble with node vdd), while a change of any one of its four sizes let them run. With the spacing, the
+core's own benches in signoff/rovane_core.toml lost two corners: core_step at ff_cold stopped at 1.35 us
+with a time step too small, and core_gain at ss_cold was rejected by its common-mode guard (3.27 mV). Both
+are numerical or settling effects on benches that passed before, and the fix waits until the transient
+benches start robustly. The row is listed as missed on the extracted core.

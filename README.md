@@ -27,7 +27,7 @@ Every row of the specification, with its limit and its worst figure at each corn
 come from the schematic with estimated wire loads; the drawn core is simulated extracted in its own
 configuration (see Layout below), and `make extracted` runs the stage benches on it outside CI (see Stage
 benches on the extracted core). They come from the `signoff run` of signoff/rovane.toml in
-`.ci/run` on a clean clone at commit 4df2826, the last before this table was written. A threshold
+`.ci/run` on a clean clone at commit f0235f8, the last before this table was written. A threshold
 row gives the mean less and plus three sigma of 30 mismatch samples. The noise row is an estimate from .noise
 in each phase, since ngspice has no periodic noise analysis: 199.07 uVrms at tt and 27 C (159.37 sampling,
 119.30 amplify), 221.29 uVrms at 85 C (176.41 and 133.59).
@@ -43,7 +43,7 @@ stand in signoff/pending with their reasons.
 | gain_error | at most 0.1 % | 0.02655 | 0.02152 | 0.039 | 0.02141 | met |
 | sfdr | at least 64 dB | 89.88 | 91.6 | 85.75 | 88.8 | met |
 | noise | at most 200 uVrms | 221.3 |  |  |  | missed at 85 C |
-| gate_stress | at most 1.4 V | 1.253 | 1.243 | 1.181 | 1.385 | met; 1.462 at ff_cold on the extracted core, listed |
+| gate_stress | at most 1.4 V | 1.253 | 1.243 | 1.181 | 1.385 | met on the schematic; 1.406 at tt and 1.552 at ff_cold on the extracted core, listed |
 | threshold_high | at least -60 and at most 60 mV | -24.8 to 29.1 | -27.3 to 31 |  |  | met |
 | threshold_low | at least -60 and at most 60 mV | -28.4 to 21.7 | -29.3 to 23.3 |  |  | met |
 | power | at most 3 mW | 1.085 |  |  |  | met |
@@ -129,7 +129,8 @@ The plot is made by `python3 layout/plot.py build/layout/rovane_core.gds doc/plo
 | least space beside wide Metal1, Metal3, Metal4 | 0.420, 0.250, 0.300 um (limits 0.22, 0.24, 0.24) | make rules |
 | least space beside very wide Metal5 | 0.800 um (limit 0.6) | make rules |
 | C(xp, outp), C(xp, outn), net (core_coupling, at most 0.2 fF) | 2.2263, 2.2228, 0.0035 fF; the n side the same | coupling bench, merged extraction |
-| core_residue_error at tt (at most 1 mV) | 0.0692 mV | signoff sim signoff/rovane_core.toml core_step --corner tt, merged extraction |
+| core_residue_error (at most 1 mV) | 0.0692 mV at tt, 0.0414 at ss_cold, 0.1116 at ss_hot; ff_cold stops with a time step too small (listed) | the last CI run, merged extraction |
+| core_gain_error (at most 0.1 %) | 0.02779 % at tt, 0.01882 at ss_hot, 0.03392 at ff_cold; ss_cold rejected by the 2 mV common-mode guard (2.49 mV, listed) | the last CI run, merged extraction |
 | the same, Magic's netlist before merging | 0.1009 mV | the same bench before the merged netlist was set |
 | the same, schematic | 0.1728 mV over three steps | the same bench with --schematic, before its run was lengthened to a fourth step |
 
@@ -151,51 +152,34 @@ tracks in the sampler; its extracted net coupling is 0.40 fF a side, which the c
 each transistor that one schematic transistor matches named and turned as in the schematic (159 of 165; the
 other six are shorted dummies), the benches' names below the core flattened as Magic names the nets
 (xcore.xota.o1a becomes xcore.xota_o1a), and settled states written from the extracted core. The other
-blocks stay schematics. The figures below come from `make extracted` at tt (18 minutes of wall time, 51
-CPU-minutes) and `scripts/extracted_stage.py --bench stress` at the other corners, run with a stronger init
-path in the phase driver and a 100 Gohm node shunt in the small-signal benches, neither of which is kept
-(see the end of this section).
+blocks stay schematics. The figures below come from `make extracted` at tt on the netlists, layout and
+benches of commit f0235f8 (17 minutes of wall time, 45 CPU-minutes on 8 cores).
 
 | row | limit | extracted core, tt | schematic, tt (CI) |
 | --- | --- | --- | --- |
-| residue_error (step) | at most 1 mV | 0.1335 | see Results |
-| gain_error | at most 0.1 % | 0.02655 | 0.02152 | 0.039 | 0.02141 | met |
-| function_typical (ramp) | at most 1 mV | 0.3325 | see Results |
-| function_corners | at most 0 | 0 | see Results |
-| sfdr | at least 64 dB | 89.88 | 91.6 | 85.75 | 88.8 | met |
-| power | at most 3 mW | 1.095 | see Results |
-| startup | at most 5 us | 2.696 | see Results |
-| noise at 85 C | at most 200 uVrms | 211.75 (169.22 sampling, 127.29 amplify) | 221.3 |
-| noise at 27 C | at most 200 uVrms | not judged | 199.0 |
-| stability (four margins) | 55 and 45 deg | not judged | see Results |
-| recovery | at most 1 mV | 0.0964 from VDD; from 0 V not judged | see Results |
+| residue_error (step) | at most 1 mV | 0.1339 | 0.1962 |
+| gain_error | at most 0.1 % | 0.02784 | 0.02655 |
+| function_typical (ramp) | at most 1 mV | 0.3327 | 0.2428 |
+| function_corners | at most 0 | 0 | 0 |
+| sfdr | at least 64 dB | 89.14 | 89.88 |
+| gate_stress | at most 1.4 V | 1.406, missed (1.552 at ff_cold) | 1.253 |
+| noise at 85 C | at most 200 uVrms | 211.78 (169.24 sampling, 127.31 amplify) | 221.29 |
+| noise at 27 C | at most 200 uVrms | not judged | 199.07 |
+| dm_margin_sample, dm_margin_amplify | at least 55 deg | 61.63, 78.34 | 63.04, 80.94 |
+| cm_margin_sample, cm_margin_amplify | at least 45 deg | 108.0, 111.5 | 108.8, 113.3 |
+| power | at most 3 mW | 1.095 | 1.085 |
+| startup | at most 5 us | 2.196 | 2.696 |
+| recovery | at most 1 mV | 0.0966 from 0 V, 0.0968 from VDD | 0.1563 |
 
-With the stronger init path that is not kept:
-
-| corner | gate_stress, extracted core (at most 1.40 V) | worst device |
-| --- | --- | --- |
-| tt | 1.278 | the OTA's halt inverter (xota_xdh1, xota_xdh2), gate to drain |
-| ss_cold | 1.248 | |
-| ss_hot | 1.225 | |
-| ff_cold | 1.390 | the phase driver's p1e stage (xb2), gate to drain, as on the schematic |
-
-Three runs were not judged. The noise run at 27 C and the stability run stopped at the operating point of
-their transient, which starts from the settled core state: gmin and source stepping failed. Left out, the
-initial conditions of either the bias block's nodes or the OTA's tail and second-stage sources let it
-converge, so two of the state's values contend on the flat netlist; with all internal nodes of the blocks
-left out, the stability deck converges and reads 61.6, 78.3, 108.2 and 111.5 deg (blocksim at tt on the
-same copy), but that is not the bench as run. The recovery run from 0 V stopped at 648 ns with a time step
-too small. Before the fix of the init line below, the same benches on the extracted core read 61.63, 78.34,
-108.0 and 111.5 deg at tt, and the noise deck, run with a 100 Gohm node shunt in place of the benches' 1
-Tohm, converged at 27 C at 190.4 uVrms.
-
-The extracted stress bench first read 1.406 V at tt: init, 145 fF of drawn clock bus beside p2_b and init_b
-and driven by an inv_1, was pulled 0.2 V below ground by each fall of p2_b. init and init_b now keep two
-track pitches from their neighbours, and the phase driver keeps its sizes (see the design failure note
-"init kicked past the rails by the drawn clock bus"). The table above was run with a stronger init path in
-the phase driver, which is not kept; with the kept driver and the spacing, stress reads 1.462 V at ff_cold
-on the extracted core, against 1.40 V, and its run at tt stopped at 3.63 us with a time step too small
-(scripts/extracted_stage.py --bench stress at each of the two corners). The row is listed in signoff/pending.
+The noise run at 27 C stopped at the operating point of its transient, which starts from the settled core
+state (gmin and source stepping failed); run with a 100 Gohm node shunt in place of the bench's 1 Tohm it
+read 190.4 uVrms. The stress figure misses: init, 145 fF of drawn clock bus beside p2_b (38 fF) and init_b
+(46 fF) and driven by an inv_1, is pulled 0.2 V below ground by each fall of p2_b, 1.406 V from gate to
+source on the OTA's init inverter (1.552 V at ff_cold, from `scripts/extracted_stage.py --corner ff_cold
+--bench stress`). A stronger init driver, wider spacing of init and init_b, and both
+together were run (best 1.278 V at tt and 1.390 V at ff_cold with both), but each left other benches
+unjudged and none is kept (see the design failure note "init kicked past the rails by the drawn clock
+bus"). Both rows stand in signoff/pending.
 
 ## Sign-off
 
@@ -249,11 +233,13 @@ with the extraction in place of the core's schematic.
 
 ## Benchmark
 
-The integration's `signoff run` with -j 6 took 2950 s of wall time and 14197 s of user CPU time (237
-CPU-minutes) while four crossing runs shared the 8 cores; it included every row and the planted fault.
-That is past the plan's 160 CPU-minutes, and a 2-core machine would need about two hours. The largest parts
-are the stress bench (two power-ups with init, 10 to 16 CPU-minutes a corner), sfdr (68 samples), startup
-(run to 5.2 us), recovery (two runs of 20 samples a corner) and the 60 comparator samples. The whole-stage
-benches take 8 to 10 s of CPU for each sample at 10 MS/s, most of it in the kit's PSP models.
-`make settle` takes about 8 minutes on 8 cores (37 CPU-minutes for its five points). Per-bench times were
-not taken for this commit; `scripts/benchmark.sh` makes them.
+The last `.ci/run` on a clean clone (commit f0235f8, 8 cores) took 1710 s of wall time and 10650 s of user
+CPU time (178 CPU-minutes) for signoff/rovane.toml, with every row and the planted fault, and 1491 s and
+4541 s (76 CPU-minutes) for signoff/rovane_core.toml, whose core_gain at ss_cold alone ran about 25
+minutes. With the build and tests the whole run took about 55 minutes, past the aim of 30, and its 254
+CPU-minutes are past the plan's 160. The largest parts of the stage's run are the stress bench (two
+power-ups with init, 10 to 16 CPU-minutes a corner), sfdr (68 samples), startup (run to 5.2 us), recovery
+(two runs of 20 samples a corner) and the 60 comparator samples. The whole-stage benches take 8 to 10 s of
+CPU for each sample at 10 MS/s, most of it in the kit's PSP models. `make extracted` at tt took 17 minutes
+of wall time and 45 CPU-minutes with three benches at once. `make settle` takes about 8 minutes on 8 cores.
+Per-bench times were not taken for this commit; `scripts/benchmark.sh` makes them.
