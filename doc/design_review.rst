@@ -346,6 +346,13 @@ Cases found while the core was drawn and extracted, with the extracted figures o
        OTA's init inverter, against 1.40 V, and 1.552 V at ff_cold.
      - high
      - Open. A stronger init driver, wider spacing of init and init_b in the clock bus, and both together
-       were run (best 1.390 V at ff_cold with both), but each left other benches unjudged, so none is
-       kept; listed in signoff/pending.
+       were run. The spacing alone left 1.462 V at ff_cold, and the stronger driver, which with the
+       spacing gave 1.390 V, stopped the schematic's small-signal runs at their first time step, so none
+       is kept; listed in signoff/pending.
      - make extracted (stress at tt); scripts/extracted_stage.py --corner ff_cold --bench stress
+   * - E5
+     - Two corners of the core's own rows give no figure: core_step at ff_cold stops at 1.348 us with a time
+       step too small, and core_gain at ss_cold is rejected by its 2 mV common-mode guard (2.49 mV).
+     - medium
+     - None yet; both rows stand in signoff/pending with the figures of the other corners.
+     - signoff/rovane_core.toml in CI

@@ -64,18 +64,16 @@ def parameters(corner):
 KIT = re.compile(r"/libs\.tech/|sg13g2_stdcell\.spice$")
 
 
-def expand(path, seen=(), swap=None):
-    """The file's lines with the project's own .include files read in, as signoff reads a deck; swap maps a
-    netlist to the file read in its place."""
-    swap = swap or {}
+def expand(path, seen=()):
+    """The file's lines with the project's own .include files read in, as signoff reads a deck."""
     lines = []
     for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
         match = re.match(r"""(?i)\s*\.inc\w*\s+['"]?([^'"\s]+)""", line)
         if match and not KIT.search(match[1]):
             other = Path(match[1]) if Path(match[1]).is_absolute() else path.parent / match[1]
-            other = swap.get(other.resolve(), other.resolve())
+            other = other.resolve()
             if other not in seen:
-                lines += expand(other, (*seen, path), swap)
+                lines += expand(other, (*seen, path))
             continue
         if re.match(r"(?i)\s*\.lib\s", line) or re.match(r"(?i)\s*\.end\s*$", line) or (match and KIT.search(match[1])):
             continue
@@ -83,8 +81,8 @@ def expand(path, seen=(), swap=None):
     return lines
 
 
-def body(deck, swap=None):
-    return expand(deck, swap=swap)[1:]
+def body(deck):
+    return expand(deck)[1:]
 
 
 def link_cosim(text, out):
@@ -108,8 +106,6 @@ def main():
     parser.add_argument("--out", type=Path, help="run folder (default build/blocksim/DECK/CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE after the corner's")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
-    parser.add_argument("--core", type=Path, help="a netlist of rovane_core read in place of its schematic, such as "
-                        "the extraction")
     parser.add_argument("--quiet", action="store_true")
     args = parser.parse_args()
 
@@ -127,8 +123,7 @@ def main():
     (out / ".spiceinit").write_text("\n".join(init) + "\n")
 
     extra = [f".param {item}" for item in args.param]
-    text = [f"* {deck.stem} at {args.corner}", *header(known[args.corner], args.seed),
-            *body(deck, {(ROOT / "netlist/rovane_core.sp").resolve(): args.core.resolve()} if args.core else None),
+    text = [f"* {deck.stem} at {args.corner}", *header(known[args.corner], args.seed), *body(deck),
             *parameters(known[args.corner]), *extra, ".end", ""]
     (out / "run.sp").write_text(link_cosim("\n".join(text), out))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(out), PDK="ihp-sg13g2")

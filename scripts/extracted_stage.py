@@ -7,7 +7,7 @@ its netlist/rovane_core.sp. In that copy each extracted transistor that exactly 
 (xota.xm1a becomes xota_xm1a) and its drain side; the benches' names of nodes and devices inside the core are
 flattened the same way (xcore.xota.o1a becomes xcore.xota_o1a), as Magic names the nets; the copy settles its own
 states from the extracted core and runs each bench through signoff sim. Every figure is recorded, failures too,
-in build/extracted_stage/results.md.
+in build/extracted_stage/results_CORNER.md.
 """
 
 import argparse
@@ -34,10 +34,6 @@ KIT_INNER = re.compile(r"[np]sg13_\w+")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
-class Unmatched(Exception):
-    pass
-
-
 def flat(node):
     """A node of the flat schematic under the core (xcore.xota.o1a) as the extraction names it (xota_o1a)."""
     return node.removeprefix("xcore.").replace(".", "_")
@@ -48,7 +44,7 @@ def schematic_devices(schematic):
     wrapper = schematic.parent / "rovane_core_wrapper.sp"
     ports = re.search(r"(?m)^\.subckt rovane_core\s+(.*)$", schematic.read_text())
     if not ports:
-        raise Unmatched(f"{schematic} holds no .subckt rovane_core")
+        sys.exit(f"extracted_stage: {schematic} holds no .subckt rovane_core")
     includes = "".join(f".include {path.name}\n" for path in sorted(schematic.parent.glob("*.sp")))
     wrapper.write_text(f"core wrapper\n{includes}xcore {ports[1]} rovane_core\n.end\n")
     try:
@@ -80,7 +76,7 @@ def name_devices(text, schematic):
         if words[1].lower() != drain:
             words[1], words[3] = words[3], words[1]
             words[6:] = [re.sub(r"^(ad|as|pd|ps)=", lambda m: SWAPPED[m[1]] + "=", word) for word in words[6:]]
-        words[0] = "x" + path.removeprefix("x")
+        words[0] = path
         lines[places[0]] = " ".join(words)
         named += 1
     return "\n".join(lines), named, unnamed

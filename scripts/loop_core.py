@@ -28,7 +28,7 @@ def flat_loop(lines):
     out = []
     for line in lines:
         words = line.split()
-        if words and words[0][0].lower() in "xrc" and not words[0].startswith("."):
+        if words and words[0][0].lower() in "xrc":
             places = list(element_nodes(words))
             nodes = [words[index].lower() for index in places]
             if set(nodes) & set(OUTPUTS) and any(node.startswith("xota_") for node in nodes):

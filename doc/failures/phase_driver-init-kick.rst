@@ -31,8 +31,5 @@ Not fixed yet. Three changes were run, and none is kept:
 - The spacing alone: 1.462 V at ff_cold, and the run at tt stopped at 3.63 us with a time step too small.
 
 The stronger driver stopped the schematic's stability run and 27 C noise run at tt at their first time step
-(trouble with node vdd), while a change of any one of its four sizes let them run. With the spacing, the
-core's own benches in signoff/rovane_core.toml lost two corners: core_step at ff_cold stopped at 1.35 us
-with a time step too small, and core_gain at ss_cold was rejected by its common-mode guard (3.27 mV). Both
-are numerical or settling effects on benches that passed before, and the fix waits until the transient
-benches start robustly. The row is listed as missed on the extracted core.
+(trouble with node vdd), while a change of any one of its four sizes let them run, so the fix waits until
+the transient benches start robustly from their states. The row is listed as missed on the extracted core.

@@ -177,8 +177,8 @@ read 190.4 uVrms. The stress figure misses: init, 145 fF of drawn clock bus besi
 (46 fF) and driven by an inv_1, is pulled 0.2 V below ground by each fall of p2_b, 1.406 V from gate to
 source on the OTA's init inverter (1.552 V at ff_cold, from `scripts/extracted_stage.py --corner ff_cold
 --bench stress`). A stronger init driver, wider spacing of init and init_b, and both
-together were run (best 1.278 V at tt and 1.390 V at ff_cold with both), but each left other benches
-unjudged and none is kept (see the design failure note "init kicked past the rails by the drawn clock
+together were run; the best, both together, gave 1.278 V at tt and 1.390 V at ff_cold but stopped the
+schematic's small-signal runs at their first time step, and none is kept (see the design failure note "init kicked past the rails by the drawn clock
 bus"). Both rows stand in signoff/pending.
 
 ## Sign-off
@@ -214,8 +214,6 @@ build/crossings/results.md. `make mismatch` runs the step bench at tt over ten f
 into build/mismatch/results.md. `make extracted CORNER=tt` runs every stage bench on the extracted core at
 one corner into build/extracted_stage/results_tt.md (see below), and `python3 scripts/extracted_stage.py
 --corner ff_cold --bench stress --out build/extracted_stage_ff_cold` runs a chosen bench at another corner.
-`python3 scripts/blocksim.py DECK --corner tt --core build/extracted/rovane_core_merged.spice` runs one deck
-with the extraction in place of the core's schematic.
 
 ## Layout of the repository
 
