@@ -20,6 +20,9 @@ CIRCUITS = {"": ("benches/ramp.sp", "stage.sp"), "_core": ("benches/stability.sp
 SOURCES = ("netlist/*.sp", "rtl/*.sv")
 # benches that run in fast mode, which get states of their own once the configuration holds them
 FAST_BENCHES = {"step20"}
+# configurations of the project's own whose corners cross the specification's ranges; their benches start
+# settled too, and tell their state apart by the corner parameter crossing = 1
+CROSSING_CONFIGS = ("rovane_hot.toml",)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -30,6 +33,7 @@ class Point:
     vdd: float
     temp: float
     mode: str = "slow"
+    crossing: bool = False
 
     def text(self):
         return f"{self.process} {self.vdd:g} V {self.temp:g} C {self.mode}"
@@ -71,6 +75,15 @@ def points(limits=ROOT / "signoff/rovane.limits.toml"):
             for name in row.get("corners", list(corners)):
                 base = found[name]
                 found[f"{name}_fast"] = dataclasses.replace(base, name=f"{name}_fast", mode="fast")
+    for config in CROSSING_CONFIGS:
+        path = Path(limits).parent / config
+        if not path.exists():
+            continue
+        for entry in tomllib.loads(path.read_text()).get("corner", []):
+            if entry.get("params", {}).get("crossing") != 1:
+                raise BadData(f"{config}: corner {entry['name']} lacks the parameter crossing = 1")
+            found[entry["name"]] = Point(entry["name"], entry["name"], entry["process"], float(entry["vdd"]),
+                                         float(entry["temp"]), crossing=True)
     return list(found.values())
 
 

@@ -36,7 +36,7 @@ def corners():
         found[entry["name"]] = entry
     params = table["corner"][0].get("params", {})
     for name, entry in CROSSINGS.items():
-        found[name] = dict(entry, name=name, params=params)
+        found[name] = dict(entry, name=name, params=dict(params, crossing=1))
     return found
 
 

@@ -129,11 +129,13 @@ def state_file(point, moment, values, nodes, held, rename, clocked, number, hash
 
 
 def pick_file(points, suffix):
-    lines = ["* written by scripts/settle.py: each settled bench loads the state of its own supply, temperature and mode",
-             ".param state_temp = -1000"]
+    lines = ["* written by scripts/settle.py: each settled bench loads the state of its own supply, temperature and mode,",
+             "* and of the specification's corners or the crossings",
+             ".param state_temp = -1000",
+             ".param crossing = 0"]
     for index, point in enumerate(points):
         condition = (f"abs(vdd - {point.vdd:g}) < 0.001 && abs(state_temp - ({point.temp:g})) < 0.01 && "
-                     f"fast == {int(point.mode == 'fast')}")
+                     f"fast == {int(point.mode == 'fast')} && crossing == {int(point.crossing)}")
         lines.append(f"{'.if' if index == 0 else '.elseif'} ({condition})")
         lines.append(f".include $ROOT/benches/states/{point.name}{suffix}.ic")
     lines += [".else", ".csparam state_stamp = -1", ".endif",
@@ -158,9 +160,9 @@ def main():
     args = parser.parse_args()
 
     points = state.points()
-    keys = {(point.vdd, point.temp, point.mode) for point in points}
+    keys = {(point.vdd, point.temp, point.mode, point.crossing) for point in points}
     if len(keys) != len(points):
-        sys.exit("settle: two points share supply, temperature and mode, so a deck could not tell them apart")
+        sys.exit("settle: two points share supply, temperature, mode and set of corners, so a deck could not tell them apart")
     chosen = [point for point in points if not args.point or point.name in args.point]
     args.out.mkdir(parents=True, exist_ok=True)
     if not args.reuse:

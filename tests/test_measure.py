@@ -279,6 +279,51 @@ class Gain(unittest.TestCase):
         with self.assertRaises(BadData):
             gain.segment_errors(samples)
 
+    def held_run(self, slopes, carry, folder):
+        """Each input held for three samples; the first sample of each level is off by carry times the residue
+        before it, as a stage that remembers its last residue would be."""
+        inputs = [-0.5] * 2 + [vin for vin in (-0.5, -0.2, -0.1, 0.1, 0.2, 0.5) for _ in range(3)]
+        errors, last = [], 0.0
+        for index, vin in enumerate(inputs):
+            code = residue.ideal_code(vin)
+            error = 2 * slopes[code] * vin / 100
+            if index and inputs[index - 1] != vin:
+                error += carry * last
+            errors.append(error)
+            last = 2 * vin - code * VREF + error
+        data = Path(folder) / "run.txt"
+        write_table(stage_table(inputs, errors), data)
+        return data
+
+    def test_held_levels_leave_out_the_first_sample(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for slopes in ({-1: -0.07, 0: 0.02, 1: 0.04}, {-1: 0.04, 0: 0.02, 1: -0.07}):
+                data = self.held_run(slopes, -0.01, folder)
+                figures, code = printed(gain.main, [str(data), *STAGE, "--skip", "2", "--samples", "18", "--hold", "3"])
+                self.assertEqual(code, 0)
+                self.assertAlmostEqual(figures["gain_error_pct"], 0.07, places=4)
+                self.assertAlmostEqual(figures["gain_error_mid_pct"], 0.02, places=4)
+
+    def test_first_samples_carry_the_last_residue(self):
+        with tempfile.TemporaryDirectory() as folder:
+            data = self.held_run({-1: 0.0, 0: 0.0, 1: 0.0}, -0.01, folder)
+            figures, code = printed(gain.main, [str(data), *STAGE, "--skip", "2", "--samples", "18"])
+            self.assertEqual(code, 0)
+            self.assertGreater(figures["gain_error_pct"], 0.1)
+            figures, code = printed(gain.main, [str(data), *STAGE, "--skip", "2", "--samples", "18", "--hold", "3"])
+            self.assertAlmostEqual(figures["gain_error_pct"], 0.0, places=6)
+
+    def test_moving_or_uneven_hold_fails(self):
+        samples = residue.extract(stage_table([-0.5, -0.5, -0.49, 0.1, 0.1, 0.1]), VDD, VREF)
+        with self.assertRaises(BadData):
+            gain.held(samples, 3)
+        with self.assertRaises(BadData):
+            gain.held(samples[:5], 3)
+        with tempfile.TemporaryDirectory() as folder:
+            data = self.held_run({-1: 0.0, 0: 0.0, 1: 0.0}, 0.0, folder)
+            _, code = printed(gain.main, [str(data), *STAGE, "--skip", "2", "--samples", "17", "--hold", "3"])
+            self.assertEqual(code, 2)
+
 
 def write_raw(path, vectors, cut=0):
     names = list(vectors)
@@ -534,6 +579,24 @@ class SettledState(unittest.TestCase):
             points = state.points(self.project(folder) / "signoff/rovane.limits.toml")
             self.assertEqual([point.text() for point in points], ["tt 1.2 V 27 C slow", "ss 1.08 V 85 C slow", "tt 1.2 V 85 C slow"])
 
+    def test_crossing_corners_are_points_of_their_own(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = self.project(folder)
+            hot = ('[[corner]]\nname = "ff_hot_low"\nprocess = "ff"\nvdd = 1.08\ntemp = 85\n'
+                   'params = {vrefp = 0.85, crossing = 1}\n')
+            (root / "signoff/rovane_hot.toml").write_text(hot)
+            points = state.points(root / "signoff/rovane.limits.toml")
+            self.assertEqual([(point.text(), point.crossing) for point in points],
+                             [("tt 1.2 V 27 C slow", False), ("ss 1.08 V 85 C slow", False),
+                              ("tt 1.2 V 85 C slow", False), ("ff 1.08 V 85 C slow", True)])
+            text = settle.pick_file(points, "")
+            self.assertIn("fast == 0 && crossing == 0)\n.include $ROOT/benches/states/ss_hot.ic\n", text)
+            self.assertIn("fast == 0 && crossing == 1)\n.include $ROOT/benches/states/ff_hot_low.ic\n", text)
+            self.assertIn(".param crossing = 0\n", text)
+            (root / "signoff/rovane_hot.toml").write_text(hot.replace(", crossing = 1", ""))
+            with self.assertRaises(BadData):
+                state.points(root / "signoff/rovane.limits.toml")
+
     def test_stale_or_foreign_state_is_rejected(self):
         with tempfile.TemporaryDirectory() as folder:
             root = self.project(folder)
@@ -584,9 +647,9 @@ class SettleFiles(unittest.TestCase):
 
     def test_pick_by_supply_temperature_and_mode(self):
         text = settle.pick_file(self.points, "_core")
-        self.assertIn(".if (abs(vdd - 1.08) < 0.001 && abs(state_temp - (-20)) < 0.01 && fast == 0)\n"
+        self.assertIn(".if (abs(vdd - 1.08) < 0.001 && abs(state_temp - (-20)) < 0.01 && fast == 0 && crossing == 0)\n"
                       ".include $ROOT/benches/states/ss_cold_core.ic\n", text)
-        self.assertIn(".elseif (abs(vdd - 1.08) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0)\n"
+        self.assertIn(".elseif (abs(vdd - 1.08) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0 && crossing == 0)\n"
                       ".include $ROOT/benches/states/ss_hot_core.ic\n", text)
         self.assertIn(".else\n.csparam state_stamp = -1\n.endif", text)
 

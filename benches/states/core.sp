@@ -1,15 +1,21 @@
-* written by scripts/settle.py: each settled bench loads the state of its own supply, temperature and mode
+* written by scripts/settle.py: each settled bench loads the state of its own supply, temperature and mode,
+* and of the specification's corners or the crossings
 .param state_temp = -1000
-.if (abs(vdd - 1.2) < 0.001 && abs(state_temp - (27)) < 0.01 && fast == 0)
+.param crossing = 0
+.if (abs(vdd - 1.2) < 0.001 && abs(state_temp - (27)) < 0.01 && fast == 0 && crossing == 0)
 .include $ROOT/benches/states/tt_core.ic
-.elseif (abs(vdd - 1.08) < 0.001 && abs(state_temp - (-20)) < 0.01 && fast == 0)
+.elseif (abs(vdd - 1.08) < 0.001 && abs(state_temp - (-20)) < 0.01 && fast == 0 && crossing == 0)
 .include $ROOT/benches/states/ss_cold_core.ic
-.elseif (abs(vdd - 1.08) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0)
+.elseif (abs(vdd - 1.08) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0 && crossing == 0)
 .include $ROOT/benches/states/ss_hot_core.ic
-.elseif (abs(vdd - 1.32) < 0.001 && abs(state_temp - (-20)) < 0.01 && fast == 0)
+.elseif (abs(vdd - 1.32) < 0.001 && abs(state_temp - (-20)) < 0.01 && fast == 0 && crossing == 0)
 .include $ROOT/benches/states/ff_cold_core.ic
-.elseif (abs(vdd - 1.2) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0)
+.elseif (abs(vdd - 1.2) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0 && crossing == 0)
 .include $ROOT/benches/states/tt_85c_core.ic
+.elseif (abs(vdd - 1.32) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0 && crossing == 1)
+.include $ROOT/benches/states/ff_hot_core.ic
+.elseif (abs(vdd - 1.08) < 0.001 && abs(state_temp - (85)) < 0.01 && fast == 0 && crossing == 1)
+.include $ROOT/benches/states/ff_hot_low_core.ic
 .else
 .csparam state_stamp = -1
 .endif
