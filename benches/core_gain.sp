@@ -1,10 +1,11 @@
-core_gain: power-up, init, then the static residue gain at a slow clock, with the core as drawn and its neighbours as schematics
-.param tick=10n fast=0
+core_gain: power-up, init, then the static residue gain with each input held for three samples at 10 MS/s, with the core as drawn and its neighbours as schematics
+.param tick=2.5n fast=0
 .param sample={40*tick}
 .param rise=200n
 .param release=500n
-* the inputs keep the phase of the gain bench's, 25 ns before a sample ends
-.param start={release + 25*sample + tick - 25n}
+* the levels keep the phase of the gain bench's, 25 ns before a sample ends; the first level starts after eight
+* warm-up samples
+.param start={release + 24*sample + tick - 25n}
 .include $ROOT/benches/stage_fixture.sp
 .model phase_gen_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/phase_gen.vvp"] delay=150p
 
@@ -12,20 +13,20 @@ vsupply supply 0 pwl(0 0 {rise} {vdd})
 * reset rises between clock edges, so the first counted edge is one tick after the release
 vreset reset 0 pwl(0 0 {release+tick/2} 0 {release+tick/2+100p} {vdd})
 
-* -450 mV through init and the warm-up, then -200, -100, +100, +200 and +450 mV
-vinput_p sigp 0 pwl(0 {vcm-0.225}
-+ {start} {vcm-0.225} {start+1n} {vcm-0.1}
-+ {start+sample} {vcm-0.1} {start+sample+1n} {vcm-0.05}
-+ {start+2*sample} {vcm-0.05} {start+2*sample+1n} {vcm+0.05}
-+ {start+3*sample} {vcm+0.05} {start+3*sample+1n} {vcm+0.1}
-+ {start+4*sample} {vcm+0.1} {start+4*sample+1n} {vcm+0.225})
-vinput_n sign 0 pwl(0 {vcm+0.225}
-+ {start} {vcm+0.225} {start+1n} {vcm+0.1}
-+ {start+sample} {vcm+0.1} {start+sample+1n} {vcm+0.05}
-+ {start+2*sample} {vcm+0.05} {start+2*sample+1n} {vcm-0.05}
-+ {start+3*sample} {vcm-0.05} {start+3*sample+1n} {vcm-0.1}
-+ {start+4*sample} {vcm-0.1} {start+4*sample+1n} {vcm-0.225})
+* -500 mV through init and the warm-up, then -500, -200, -100, +100, +200 and +500 mV, three samples each
+vinput_p sigp 0 pwl(0 {vcm-0.25}
++ {start+3*sample} {vcm-0.25} {start+3*sample+1n} {vcm-0.1}
++ {start+6*sample} {vcm-0.1} {start+6*sample+1n} {vcm-0.05}
++ {start+9*sample} {vcm-0.05} {start+9*sample+1n} {vcm+0.05}
++ {start+12*sample} {vcm+0.05} {start+12*sample+1n} {vcm+0.1}
++ {start+15*sample} {vcm+0.1} {start+15*sample+1n} {vcm+0.25})
+vinput_n sign 0 pwl(0 {vcm+0.25}
++ {start+3*sample} {vcm+0.25} {start+3*sample+1n} {vcm+0.1}
++ {start+6*sample} {vcm+0.1} {start+6*sample+1n} {vcm+0.05}
++ {start+9*sample} {vcm+0.05} {start+9*sample+1n} {vcm-0.05}
++ {start+12*sample} {vcm-0.05} {start+12*sample+1n} {vcm-0.1}
++ {start+15*sample} {vcm-0.1} {start+15*sample+1n} {vcm-0.25})
 
-.tran 1n {start + 5*sample + 40n}
+.tran 0.5n {start + 18*sample + 40n}
 .include $ROOT/benches/stage_record.sp
 .end

@@ -158,7 +158,7 @@ set bias_right [expr {max($bias_right, $x) + 0.6}]
 box 1.0um 2.6um 1.0um 2.6um
 magic::gencell sg13g2::rppd xrs {*}[dict merge [sg13g2::rppd_defaults] {w 1 l 40 guard 0 bar 0}]
 box 3.4um 5.4um 3.4um 5.4um
-magic::gencell sg13g2::rhigh xrpc {*}[dict merge [sg13g2::rhigh_defaults] {w 1 l 34.5 guard 0 bar 0}]
+magic::gencell sg13g2::rhigh xrpc {*}[dict merge [sg13g2::rhigh_defaults] {w 1 l 27 guard 0 bar 0}]
 
 proc bias_resistor {x y1 length low high} {
     set bottom [expr {$y1 + 0.19}]
@@ -174,7 +174,7 @@ proc bias_resistor {x y1 length low high} {
 
 set bias_strap {vss 1.0 vdd 3.5}
 bias_resistor 1.5 2.6 40 vss n.rs
-bias_resistor 3.9 5.4 34.5 vdd p.pq
+bias_resistor 3.9 5.4 27 vdd p.pq
 
 # ties
 bias_rect ptap $bias_left [expr {$bias_tie_n - 0.35}] $bias_right [expr {$bias_tie_n + 0.35}]

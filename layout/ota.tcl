@@ -2,7 +2,7 @@ load ota
 
 set ota_axis 57.5
 set ota_width 115.0
-set ota_height 122.1
+set ota_height 126.1
 
 proc ota_um {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]um
@@ -207,7 +207,7 @@ proc ota_draw {} {
     ota_bus 0 $width $vdd_strap
     ota_rect_pair via1 0.1 2.0 0.7 4.6
     ota_rect_pair via2 0.1 2.0 0.7 4.6
-    ota_rect_pair metal4 1.2 1.8 3.2 108.5
+    ota_rect_pair metal4 1.2 1.8 3.2 112.5
     ota_rect_pair via3 1.4 1.95 3.0 4.65
     ota_rect_pair metal4 3.7 5.4 5.7 88.6
     ota_rect_pair via3 3.9 5.55 5.5 8.25
@@ -399,18 +399,19 @@ proc ota_draw {} {
     set y 89.2
     set tie 88.0
     ota_ntap 3.5 [expr {$width - 3.5}] $tie
-    ota_fet xm5a pmos 4 0.5 20 32.48 $y
-    ota_fet xm5b pmos 4 0.5 20 64.0 $y
-    ota_dummies xdummy_m5 pmos 4 0.5 30.38 $y $tie
+    ota_fet xm5a pmos 8 0.5 20 32.48 $y
+    ota_fet xm5b pmos 8 0.5 20 64.0 $y
+    ota_dummies xdummy_m5 pmos 8 0.5 30.38 $y $tie
     ota_fet xdh1 pmos 4 0.13 1 52.0 $y
     ota_fet xdr1 pmos 4 0.13 1 61.57 $y
     # the switch sits 2 um up so that its strips reach the o1 buses
     ota_fet xho1p pmos 1 0.13 1 56.785 $y top 2.0
     set pcascode_lower [ota_level $y 0.55 2.05]
     set pcascode_upper [ota_level $y 2.45 3.7]
-    set pcascode_pcas [ota_level $y 5.05 5.55]
-    set pcascode_init [ota_level $y 5.85 6.35]
-    set pcascode_init_b [ota_level $y 6.65 7.15]
+    # the gate buses clear the 8 um cascode fingers
+    set pcascode_pcas [ota_level $y 9.05 9.55]
+    set pcascode_init [ota_level $y 9.85 10.35]
+    set pcascode_init_b [ota_level $y 10.65 11.15]
     ota_bus_pair 32.48 51.0 $pcascode_lower
     ota_bus_pair 32.48 57.35 $pcascode_upper
     ota_bus 32.48 82.52 $pcascode_pcas
@@ -432,7 +433,7 @@ proc ota_draw {} {
     ota_strip xdr1 0 $pcascode_lower
     ota_tie_strip xdh1 1 $tie
     ota_tie_strip xdr1 1 $tie
-    ota_rect nwell 3.0 $well_bottom [expr {$width - 3.0}] [expr {$y + 5.1}]
+    ota_rect nwell 3.0 $well_bottom [expr {$width - 3.0}] [expr {$y + 9.1}]
 
     # ntap rows to the vdd trunks
     foreach tie {71.0 79.6 88.0} {
@@ -449,8 +450,8 @@ proc ota_draw {} {
     }
 
     # first-stage nmos cascodes, cascode bias replica, hold-off switch
-    set y 98.0
-    set tie 96.8
+    set y 102.0
+    set tie 100.8
     ota_ptap 0.8 [expr {$width - 0.8}] $tie
     ota_fet xm3a nmos 4 0.5 24 30.08 $y
     ota_fet xm3b nmos 4 0.5 24 63.5 $y
@@ -498,7 +499,7 @@ proc ota_draw {} {
     }
 
     # tail
-    set y 106.2
+    set y 110.2
     ota_ptap 0.8 [expr {$width - 0.8}] [expr {$y - 1.2}]
     foreach name {xmt_a1 xmt_a2 xmt_b2 xmt_b1} x {5.87 31.61 58.25 83.99} {
         ota_fet $name nmos 5 1 18 $x $y
@@ -518,7 +519,7 @@ proc ota_draw {} {
     ota_landing [ota_mirror 2.2] $tail_lower 1.0
 
     # input pair interleaved a b a b, keep-alive pair at the ends, dummies outside
-    set y 114.2
+    set y 118.2
     set pitch 1.3
     set first [expr {$axis - (26 * $pitch - 0.32) / 2.0}]
     for {set i 0} {$i < 26} {incr i} {

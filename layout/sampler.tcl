@@ -282,7 +282,7 @@ proc sampler_draw {} {
     set row3 [expr {$top2 + 0.4}]
     set base3 [expr {$row3 + 5.1}]
     set top3 [sampler_channel 3 [expr {$base3 + 0.5}] {
-        {early_hold up} {early_bottom up} {{out up} {anchor up}} {early_gate up} {early_discharge up} {vss up}
+        {early_hold up} {early_bottom up} {{vrefp up} {anchor up}} {early_gate up} {early_discharge up} {vss up}
         {p1e_b up} {p1_b up} {early_top up} {vdd up}
         {{p1 down} {anchor down}} {gate down} {vdd down} {p1_b down}
     }]
@@ -303,6 +303,7 @@ proc sampler_draw {} {
     lappend ends [sampler_row $left $row1 1 0 1 {
         {pair rppd 1 8 {xtie_rhigh {{0 out down} {0 tie_high down}}} {xtie_rlow {{0 out down} {0 tie_low down}}}}
         {mos xtie_low sg13_lv_nmos 2 0.13 1 {tie_low init vrefn}}
+        {mos xearly_balance sg13_lv_nmos 4.7 0.13 1 {out_cross early_gate out_cross}}
         {well}
         {mos xtie_high sg13_lv_pmos 4 0.13 1 {tie_high init_b vrefp}}
         {mos xtie_p sg13_lv_pmos 1 0.13 1 {x init_b mid}}
@@ -333,7 +334,7 @@ proc sampler_draw {} {
     lappend ends [sampler_row $left $row3 0 2 3 {
         {mos xeturnon sg13_lv_nmos 0.5 0.13 1 {early_hold p1e early_bottom}}
         {mos xetrack sg13_lv_nmos 1 0.13 1 {early_hold early_gate early_bottom}}
-        {mos xebottom sg13_lv_nmos 4 0.13 1 {early_bottom early_gate out}}
+        {mos xebottom sg13_lv_nmos 4 0.13 1 {early_bottom early_gate vrefp}}
         {mos xeprotect sg13_lv_nmos 4 0.13 2 {early_gate vdd early_discharge}}
         {mos xedischarge sg13_lv_nmos 2 0.13 2 {early_discharge p1e_b vss}}
         {mos xeanchor sg13_lv_nmos 4 0.13 2 {early_bottom early_anchor vss}}
@@ -388,8 +389,8 @@ proc sampler_draw {} {
     # bootstrap capacitors
     sampler_cap xfboot 14 1.5 2.5 $trunk(flip_top) 16.0 $trunk(flip_bottom) 12.0
     sampler_cap xfload 5 17.7 2.5 $trunk(flip_gate) 6.6 $trunk(flip_bottom) 4.2
-    sampler_cap xeboot 20 1.5 18.5 $trunk(early_top) 38.0 $trunk(early_bottom) 34.0
-    sampler_cap xeload 5.5 23.7 18.5 $trunk(early_gate) 23.2 $trunk(early_bottom) 20.0
+    sampler_cap xeboot 14 1.5 24.5 $trunk(early_top) 38.0 $trunk(early_bottom) 34.0
+    sampler_cap xeload 9.3 17.7 18.5 $trunk(early_gate) 23.2 $trunk(early_bottom) 20.0
     sampler_cap xboot 28 1.5 40.5 $trunk(top) 68.0 $trunk(bottom) 64.0
     sampler_trunk top $trunk(top) 68.0
     sampler_trunk bottom $trunk(bottom) 64.0

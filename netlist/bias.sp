@@ -32,8 +32,8 @@ xmr6 cmref ocas s11r vss sg13_lv_nmos w=15u l=0.5u ng=2 $ sink cascode over 16, 
 xcr cmref vss cap_cmim w=26u l=26u $ 1 pF, holds cmref through the cmfb refresh
 
 * pcas, drop of a load plus a cascode gate
-xrpc vdd pq vss rhigh w=1u l=34.5u $ about 0.23 V at 5 uA, the drain room of the loads
-xmq1 pcas pcas pq vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ cascode density
+xrpc vdd pq vss rhigh w=1u l=27u $ about 0.18 V at 5 uA; with xmq1's extra vsg, the drain room of the loads
+xmq1 pcas pcas pq vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ 5/3 of the cascode density, about 40 mv more vsg than xm5
 xmq2 pcas ng vss vss sg13_lv_nmos w=2u l=2u ng=1 $ half of xmc1, 5 uA
 
 * ncas current, its level is set by the replica in the ota

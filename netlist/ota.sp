@@ -18,8 +18,8 @@ xmcb ncas_rep ncas tail vss sg13_lv_nmos w=1u l=3.3u ng=1 $ in triode, its vds i
 * telescopic cascodes
 xm3a o1a ncas d1a vss sg13_lv_nmos w=96u l=0.5u ng=24 $ wide for a small vdsat under the 1.08 v stack
 xm3b o1b ncas d1b vss sg13_lv_nmos w=96u l=0.5u ng=24 $ matches xm3a
-xm5a o1a pcas s5a vdd sg13_lv_pmos w=80u l=0.5u ng=20 $ wide for a low source pole
-xm5b o1b pcas s5b vdd sg13_lv_pmos w=80u l=0.5u ng=20 $ matches xm5a
+xm5a o1a pcas s5a vdd sg13_lv_pmos w=160u l=0.5u ng=20 $ 1 ua/um, so its vdsat fits beside the loads' under the load vsg at ff and 85 c
+xm5b o1b pcas s5b vdd sg13_lv_pmos w=160u l=0.5u ng=20 $ matches xm5a
 
 * first-stage loads
 * each side's load is split between gates on o1a and o1b, so the loads act as current

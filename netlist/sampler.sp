@@ -32,16 +32,24 @@ xearly x early_gate out vss sg13_lv_nmos w=11u l=0.13u ng=2 $ 130 ohm at ss_cold
 * capacitance of xearly cancels in the differential residue
 xearly_copy x vss out_cross vss sg13_lv_nmos w=11u l=0.13u ng=2 $ same as xearly
 
+* early gate balance
+* the boosted gate takes its charge while out still holds the last residue, and the channel of xearly couples
+* that residue into the gate, which then carries it to the next sampling instant. this gate capacitor on the
+* other side's output takes the opposite share, so the residue drops out of the differential turn-off charge
+xearly_balance out_cross early_gate out_cross vss sg13_lv_nmos w=4.7u l=0.13u ng=1 $ about half of xearly, since x sits at its reset level
+
 * early bootstrap
-* xeload shares the boost, which holds vgs near 1.10 v at ff_cold and 0.92 v at ss_cold
-xeboot early_top early_bottom cap_cmim w=20u l=20u $ 0.6 pf, ratio with xeload sets the boost
-xeload early_gate early_bottom cap_cmim w=5.5u l=5.5u $ fixed load, larger than the gate it drives
+* the plate is lifted to vrefp, not to out, so the gate level at the sampling instant is the same whatever
+* residue out held when p1e rose. xeload shares the boost down to about 0.6 vdd, which puts the gate near
+* 1.64 v at 1.32 v and 1.51 v at 1.08 v
+xeboot early_top early_bottom cap_cmim w=14u l=14u $ 0.29 pf, ratio with xeload sets the boost
+xeload early_gate early_bottom cap_cmim w=9.3u l=9.3u $ 0.13 pf, holds the gate at most 1.3 v above an out at 0.35 v
 xecharge early_top early_gate vdd early_top sg13_lv_pmos w=2u l=0.13u $ refills within p2
 xeconnect early_gate early_hold early_top early_top sg13_lv_pmos w=4u l=0.13u $ gate rise near 150 ps
 xerelease early_hold early_gate early_top early_top sg13_lv_pmos w=0.3u l=0.2u $ weak against xeturnon
 xeturnon early_hold p1e early_bottom vss sg13_lv_nmos w=0.5u l=0.13u $ small to limit the p1e kick on early_hold
 xetrack early_hold early_gate early_bottom vss sg13_lv_nmos w=1u l=0.13u $ holds xeconnect on for any out
-xebottom early_bottom early_gate out vss sg13_lv_nmos w=4u l=0.13u $ carries the plate charge from out
+xebottom early_bottom early_gate vrefp vss sg13_lv_nmos w=4u l=0.13u $ carries the plate charge from vrefp
 xeprotect early_gate vdd early_discharge vss sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps vgd of xedischarge below vdd
 xedischarge early_discharge p1e_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ gate below out + 0.3 v within 0.3 ns at ss
 

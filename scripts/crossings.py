@@ -79,6 +79,8 @@ def run_point(point, out):
     copy_tree(tree)
     limits = tree / "signoff/rovane.limits.toml"
     limits.write_text(limits_at(limits.read_text(), point))
+    # the copy holds the crossing as its only corner, so the configuration of the hot crossings is left out
+    (tree / "signoff/rovane_hot.toml").unlink(missing_ok=True)
     log = open(out / point / "run.log", "w")
     steps = [["make", "build"], [sys.executable, "scripts/settle.py"]]
     for command in steps:

@@ -118,6 +118,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build/extracted_stage")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default="signoff/rovane.toml", help="configuration whose benches and corner run")
     parser.add_argument("--point", action="append", help="settled states to write (default the corner, and tt_85c at tt)")
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--jobs", type=int, default=4, help="benches at once")
@@ -143,7 +144,7 @@ def main():
         def run(bench):
             folder = args.out / args.corner / bench
             with open(args.out / f"{bench}.log", "w") as log:
-                subprocess.run(["signoff", "sim", "signoff/rovane.toml", bench, "--corner", args.corner, "--out", str(folder)],
+                subprocess.run(["signoff", "sim", args.config, bench, "--corner", args.corner, "--out", str(folder)],
                                cwd=tree, stdout=log, stderr=subprocess.STDOUT)
 
         with ThreadPoolExecutor(args.jobs) as pool:

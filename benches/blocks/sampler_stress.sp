@@ -67,12 +67,13 @@ set devices = ( $devices xdischarge p1_b vss discharge )
 set devices = ( $devices xanchor anchor vss bottom )
 set devices = ( $devices xearly early_gate out x )
 set devices = ( $devices xearly_copy vss out_cross x )
+set devices = ( $devices xearly_balance early_gate out_cross out_cross )
 set devices = ( $devices xecharge early_gate vdd early_top )
 set devices = ( $devices xeconnect early_hold early_top early_gate )
 set devices = ( $devices xerelease early_gate early_top early_hold )
 set devices = ( $devices xeturnon p1e early_bottom early_hold )
 set devices = ( $devices xetrack early_gate early_bottom early_hold )
-set devices = ( $devices xebottom early_gate out early_bottom )
+set devices = ( $devices xebottom early_gate vrefp early_bottom )
 set devices = ( $devices xeprotect vdd early_discharge early_gate )
 set devices = ( $devices xedischarge p1e_b vss early_discharge )
 set devices = ( $devices xeanchor early_anchor vss early_bottom )
