@@ -4,6 +4,9 @@
 
 * a 1 Tohm shunt on every node lets the operating point of the transient converge at ss_cold; it is open from 1 kHz up
 .option rshunt=1e12
+* from the held state the default search for the operating point failed at tt, ss_cold or ff_cold, depending on
+* small changes to the settled state, while gmin stepping from the start converged at every corner
+.option noopiter
 
 * supply, references and a mid-scale input
 * the source resistances are the bench's, so they make no noise

@@ -6,7 +6,8 @@ alone, found the cases below before design (R1 to R11) and after the first plan 
 row is a case that held for the plan, with its severity, the fix that the design carries and the bench or
 run that covers it in this project. A bench named here runs at all four corners in CI unless its row in the
 specification names fewer. The later sections hold the review of the first cut (C1 to C12), of the changed
-plan (D1 to D5), of the fix for the collapsed state (K1, K2, L1 to L3) and of the drawn core (E1 to E3).
+plan (D1 to D5), of the fix for the collapsed state (K1, K2, L1 to L3), of the drawn core (E1 to E5), the
+gain with a held input (H1) and the review of its fix (F1 to F10).
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +29,9 @@ plan (D1 to D5), of the fix for the collapsed state (K1, K2, L1 to L3) and of th
      - A switch driven from VDD barely conducts at 0.6 V at 1.08 V and -20 C, which puts a 30 to 60 MHz pole
        inside the unity-gain reset loop.
      - high
-     - The early switch is a small NMOS with its own bootstrap referenced to out, its boost set by charge
-       sharing to about 0.87 VDD. p1e rises in the gap after p2, so it closes on at most the residue.
+     - The early switch is a small NMOS with its own bootstrap, whose plate is lifted from vrefp and whose
+       boost is shared down to about 0.6 VDD. p1e rises in the gap after p2, so it closes on at most the
+       residue.
      - stability, dm_pm_sample_deg; sampler_ron block bench at ss_cold and ff_cold; stress
    * - R3
      - The gain budget had no margin and left out the input pair's Miller capacitance at x.
@@ -354,5 +356,107 @@ Cases found while the core was drawn and extracted, with the extracted figures o
      - Two corners of the core's own rows give no figure: core_step at ff_cold stops at 1.348 us with a time
        step too small, and core_gain at ss_cold is rejected by its 2 mV common-mode guard (2.49 mV).
      - medium
-     - None yet; both rows stand in signoff/pending with the figures of the other corners.
+     - Since the change of H1 both corners give figures (core_step 0.0518 mV at ff_cold, core_gain
+       0.02799 % at ss_cold); no change was aimed at this case.
      - signoff/rovane_core.toml in CI
+
+Held input
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - H1
+     - Held DC input, ff, 85 C: 0.128 % gain error. The early gate kept the last residue, and xm5 left
+       saturation.
+     - high
+     - Plate from vrefp, a balance gate to the other output, xm5 160 um, xrpc 27 um.
+     - gain; gain_error_hot
+
+Review of the held-input fix
+----------------------------
+
+The fix of H1 changes the plan's early bootstrap, so it was given to one fresh reader with the specification,
+the plan, the changed netlists and layout scripts and the design failure notes. The reader ran one block deck
+of its own, with the outputs driven to fixed levels, at ff_cold and ss_cold; figures marked "reader" come
+from it, the others from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - With both outputs at 0 V when p1e rises, the early gate still sits near vrefp plus the boost: 1.603 V
+       from gate to out and to x on xearly and 1.611 V on xearly_balance at ff_cold, 1.480 V at ss_cold
+       (reader). A design run of the recovery start from 0 V reads 1.59 V at ff_cold.
+     - high
+     - Open, listed in signoff/pending. A plate lifted from out with a 2.45 um cap_cmim from the gate to the
+       other output held 1.15 V in the same recovery deck and kept the carry-over within 0.012 % of the
+       residue step at tt, ss_cold and ff at 85 C in design runs; it is not drawn yet.
+     - none in CI; the stress bench powers up through init, where the early gate reaches 1.27 V from x at
+       ff_cold
+   * - F2
+     - With x and out both at 0.85 V the early switch reads 1140 ohm at ss_cold (reader).
+     - low
+     - None. In reset x sits near 0.6 V and the switch conducts from there; the case does not arise.
+     - step and gain at ss_cold; sampler_ron block bench
+   * - F3
+     - The two early bootstraps draw 211 fC from vrefp as p1e rises (7.9 mV dip behind 10 ohm) and 33 fC as
+       it falls (5.7 mV) at ff_cold (reader). A following stage that shares vrefp reads its residue at that
+       fall.
+     - medium
+     - Open, listed with F1, whose out-lifted plate draws nothing from vrefp.
+     - reader's deck only
+   * - F4
+     - xm5 still reads 26 mV into triode by the kit's VDSsat at ff, 1.32 V, 85 C, and the sink cascode xm13
+       is unchanged.
+     - medium
+     - None further. The amplify loop gain there is 70.9 dB, near 79 dB of OTA gain at the common mode,
+       and the held gain is judged at both hot fast corners, extracted at 1.32 V as well.
+     - gain_error_hot; scripts/extracted_stage.py --config signoff/rovane_hot.toml --corner ff_hot
+   * - F5
+     - The wider cascode adds capacitance on s5 and o1, and neither noise nor the margins had been run.
+     - medium
+     - Run. The margins hold; noise at 27 C moved from 199.1 to 200.3 uVrms, over the limit, listed.
+     - noise; stability
+   * - F6
+     - An output below about 0.23 V during p1e would put the early gate more than 1.40 V above it, an input
+       about 25 % over full scale (reader's estimate, not run).
+     - low
+     - None; outside the specified input range, and the fix of F1 removes it.
+     - none
+   * - F7
+     - pcas is set by the drop of a rhigh resistor carrying the constant-gm current, and each um of xrpc moves
+       the cascode's room by about 7 mV.
+     - low
+     - None. The hot fast corners run with the kit's bcs resistors.
+     - gain_error_hot
+   * - F8
+     - xearly_balance was sized at ff, 1.32 V, 85 C only, and is drawn at the end of row 1, not beside
+       xearly.
+     - low
+     - None needed so far. The first sample of each held level differs from the later two by at most 6 uV at
+       all four CI corners.
+     - gain at every corner
+   * - F9
+     - With out at VDD the early gate is only 0.33 V above out at ff_cold (reader), so the CMFB alone must
+       bring out down.
+     - low
+     - None; recovery from VDD is judged at every corner.
+     - recovery
+   * - F10
+     - R2, three netlist comments and signoff/pending described the circuit before the change.
+     - low
+     - Corrected.
+     - none

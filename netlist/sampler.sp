@@ -25,7 +25,7 @@ xanchor bottom anchor vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ outruns xconnect
 xanchor_delay p1_b anchor vss rhigh w=0.5u l=8u $ about 0.3 ns with the xanchor gate
 
 * early switch
-xearly x early_gate out vss sg13_lv_nmos w=11u l=0.13u ng=2 $ 130 ohm at ss_cold, ng=2 keeps the x side small
+xearly x early_gate out vss sg13_lv_nmos w=11u l=0.13u ng=2 $ 143 ohm at ss_cold, ng=2 keeps the x side small
 
 * early switch copy
 * always off, from x to the other side's output and drawn mirrored beside xearly, so that the drain-to-source
@@ -41,11 +41,11 @@ xearly_balance out_cross early_gate out_cross vss sg13_lv_nmos w=4.7u l=0.13u ng
 * early bootstrap
 * the plate is lifted to vrefp, not to out, so the gate level at the sampling instant is the same whatever
 * residue out held when p1e rose. xeload shares the boost down to about 0.6 vdd, which puts the gate near
-* 1.64 v at 1.32 v and 1.51 v at 1.08 v
+* 1.62 v at ff and 1.32 v
 xeboot early_top early_bottom cap_cmim w=14u l=14u $ 0.29 pf, ratio with xeload sets the boost
 xeload early_gate early_bottom cap_cmim w=9.3u l=9.3u $ 0.13 pf, holds the gate at most 1.3 v above an out at 0.35 v
 xecharge early_top early_gate vdd early_top sg13_lv_pmos w=2u l=0.13u $ refills within p2
-xeconnect early_gate early_hold early_top early_top sg13_lv_pmos w=4u l=0.13u $ gate rise near 150 ps
+xeconnect early_gate early_hold early_top early_top sg13_lv_pmos w=4u l=0.13u $ gate at 90 % within 0.5 ns at ff_cold, 2 ns at ss_cold
 xerelease early_hold early_gate early_top early_top sg13_lv_pmos w=0.3u l=0.2u $ weak against xeturnon
 xeturnon early_hold p1e early_bottom vss sg13_lv_nmos w=0.5u l=0.13u $ small to limit the p1e kick on early_hold
 xetrack early_hold early_gate early_bottom vss sg13_lv_nmos w=1u l=0.13u $ holds xeconnect on for any out

@@ -26,33 +26,35 @@ makes the non-overlapping phases, with an early phase for bottom-plate sampling.
 Every row of the specification, with its limit and its worst figure at each corner. The stage's figures
 come from the schematic with estimated wire loads; the drawn core is simulated extracted in its own
 configuration (see Layout below), and `make extracted` runs the stage benches on it outside CI (see Stage
-benches on the extracted core). They come from the `signoff run` of signoff/rovane.toml in
-`.ci/run` on a clean clone at commit f0235f8, the last before this table was written. A threshold
-row gives the mean less and plus three sigma of 30 mismatch samples. The noise row is an estimate from .noise
-in each phase, since ngspice has no periodic noise analysis: 199.07 uVrms at tt and 27 C (159.37 sampling,
-119.30 amplify), 221.29 uVrms at 85 C (176.41 and 133.59).
+benches on the extracted core). They come from `signoff run signoff/rovane.toml` on commit 40db682, whose
+netlists differ from this commit's in comments only, except the four margin rows and noise, which come
+from `signoff sim` of this commit's benches, since the small-signal benches changed after that run. A
+threshold row gives the mean less and plus three sigma of 30 mismatch samples. The gain bench holds each DC
+input for three samples at 10 MS/s and judges the later two (DC input held, 10 MS/s). The noise row is an
+estimate from .noise in each phase, since ngspice has no periodic noise analysis: 200.32 uVrms at tt and
+27 C (160.23 sampling, 120.23 amplify), 222.75 uVrms at 85 C (177.48 and 134.60).
 "not judged" marks a run whose post rejected it because the output common mode still moved more than 2 mV
 before the judged samples; its figure is given beside. Rows that miss, and rows and parts not built yet,
 stand in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | at most 1 mV | 0.2428 |  |  |  | met |
+| function_typical | at most 1 mV | 0.1848 |  |  |  | met |
 | function_corners | at most 0 | 0 | 0 | 0 | 0 | met |
-| residue_error | at most 1 mV | 0.1962 | 0.135 | 0.1655 | 0.2859 | met |
-| gain_error | at most 0.1 % | 0.02655 | 0.02152 | 0.039 | 0.02141 | met |
-| sfdr | at least 64 dB | 89.88 | 91.6 | 85.75 | 88.8 | met |
-| noise | at most 200 uVrms | 221.3 |  |  |  | missed at 85 C |
-| gate_stress | at most 1.4 V | 1.253 | 1.243 | 1.181 | 1.385 | met on the schematic; 1.406 at tt and 1.552 at ff_cold on the extracted core, listed |
+| residue_error | at most 1 mV | 0.1158 | 0.0831 | 0.1069 | 0.1379 | met |
+| gain_error (DC input held, 10 MS/s) | at most 0.1 % | 0.02339 | 0.01997 | 0.038 | 0.01825 | met; 0.05349 and 0.06327 at ff and 85 C (Crossings) |
+| sfdr | at least 64 dB | 83.07 | 85.2 | 81.33 | 83.28 | met |
+| noise | at most 200 uVrms | 222.8 |  |  |  | missed at 27 C and 85 C |
+| gate_stress | at most 1.4 V | 1.254 | 1.242 | 1.181 | 1.385 | met on the schematic; 1.405 at tt on the extracted core, listed |
 | threshold_high | at least -60 and at most 60 mV | -24.8 to 29.1 | -27.3 to 31 |  |  | met |
 | threshold_low | at least -60 and at most 60 mV | -28.4 to 21.7 | -29.3 to 23.3 |  |  | met |
-| power | at most 3 mW | 1.085 |  |  |  | met |
-| dm_margin_sample | at least 55 deg | 63.04 | 62.29 | 62.56 | 61.82 | met |
-| dm_margin_amplify | at least 55 deg | 80.94 | 78.7 | 78.85 | 82.27 | met |
-| cm_margin_sample | at least 45 deg | 108.8 | 104.6 | 109.5 | 107.6 | met |
-| cm_margin_amplify | at least 45 deg | 113.3 | 108.7 | 113.1 | 112.3 | met |
+| power | at most 3 mW | 1.082 |  |  |  | met |
+| dm_margin_sample | at least 55 deg | 61.76 | 61.16 | 61.42 | 60.5 | met |
+| dm_margin_amplify | at least 55 deg | 80.39 | 78.27 | 78.36 | 81.69 | met |
+| cm_margin_sample | at least 45 deg | 109.3 | 105.2 | 109.9 | 107.7 | met |
+| cm_margin_amplify | at least 45 deg | 113.6 | 109.1 | 113.4 | 112.7 | met |
 | startup | at most 5 us | 2.696 | 2.796 | 2.696 not judged | 2.796 | listed |
-| recovery (own row) | at most 1 mV | 0.1563 | 0.1210 not judged | 0.1589 | 0.1834 | listed |
+| recovery (own row) | at most 1 mV | 0.1026 | 0.0855 not judged (0.0854 from VDD) | 0.1187 | 0.1144 | listed |
 | model_agreement | at most 0.5 mVrms |  |  |  |  | not built |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | as locked |  |  |  |  | not built |
 | cap_ratio_mismatch | at least -0.1 and at most 0.1 % (stretch) | -0.235 to 0.228 |  |  |  | missed |
@@ -65,37 +67,39 @@ power figure leaves out the logic.
 
 ### Crossings
 
-From `make crossings`, on the schematic, each crossing from a settled state of its own.
+From `make crossings` with this commit's netlists, on the schematic, each crossing from a settled state of its
+own. The gain bench holds each DC input for three samples at 10 MS/s; the two ff crossings at 85 C are also
+judged in signoff/rovane_hot.toml, with the same figures.
 
-| crossing | step residue error (mV) | gain error (%) | peak gate voltage (V) |
+| crossing | step residue error (mV) | gain error, DC input held, 10 MS/s (%) | peak gate voltage (V) |
 | --- | --- | --- | --- |
-| ff, 1.32 V, 85 C | 0.296, not judged (common mode moved 2.28 mV) | 0.06515 | 1.375 |
-| ff, 1.08 V, 85 C | 0.277, not judged (common mode moved 2.30 mV) | 0.07474 | 1.185 |
-| ss, 1.32 V, -20 C | 0.1647 | 0.01493 | 1.387 |
-| ss, 1.32 V, 85 C | 0.18 | 0.03112 | 1.376 |
+| ff, 1.32 V, 85 C | 0.1778 | 0.05349 | 1.375 |
+| ff, 1.08 V, 85 C | 0.18 | 0.06327 | 1.185 |
+| ss, 1.32 V, -20 C | 0.0813 | 0.01323 | 1.386 |
+| ss, 1.32 V, 85 C | 0.1063 | 0.02912 | 1.377 |
 
-Recovery at ff, 1.08 V and 85 C, where the collapsed state was first seen, reads 0.2617 mV from 0 V and
-0.2615 mV from VDD.
+Recovery at ff, 1.08 V and 85 C, where the collapsed state was first seen, reads 0.1907 mV from 0 V and
+0.1908 mV from VDD.
 
 ### Mismatch
 
-From `make mismatch`: the step bench at tt over ten fixed-seed mismatch samples, on the schematic, from the
-nominal settled state. The stored offset is the differential output at the end of the reset phase. Seven of
-the ten runs were rejected by the 2 mV common-mode guard, since mismatch moves the operating point away from
-the nominal state; their residue errors are given all the same.
+From `make mismatch` with this commit's netlists: the step bench at tt over ten fixed-seed mismatch samples, on the
+schematic, from the nominal settled state. The stored offset is the differential output at the end of the
+reset phase. Four of the ten runs were rejected by the 2 mV common-mode guard, since mismatch moves the
+operating point away from the nominal state; their residue errors are given all the same.
 
 | sample | residue error (mV) | stored offset (mV) | judged |
 | --- | --- | --- | --- |
-| 1 | 0.5191 | 0.452 | no (2.08 mV) |
-| 2 | 0.5926 | -1.560 | yes |
-| 3 | 0.2205 | 0.122 | no (3.31 mV) |
-| 4 | 0.2080 | 0.161 | no (6.76 mV) |
-| 5 | 0.6123 | 0.832 | no (2.37 mV) |
-| 6 | 0.4080 | 2.389 | yes |
-| 7 | 0.7294 | 0.314 | yes |
-| 8 | 0.1685 | -0.230 | no (2.56 mV) |
-| 9 | 0.4960 | 0.848 | no (5.98 mV) |
-| 10 | 0.3604 | 1.171 | no (2.80 mV) |
+| 1 | 0.0788 | 1.355 | no (2.92 mV) |
+| 2 | 0.1851 | -0.487 | yes |
+| 3 | 0.2173 | -0.217 | yes |
+| 4 | 0.1637 | -1.360 | yes |
+| 5 | 0.4425 | -1.277 | no (4.79 mV) |
+| 6 | 0.3515 | -0.302 | yes |
+| 7 | 0.1567 | -1.603 | no (5.84 mV) |
+| 8 | 0.1108 | 1.013 | no (2.67 mV) |
+| 9 | 0.1898 | 3.601 | yes |
+| 10 | 0.3652 | 0.776 | yes |
 
 ## Layout
 
@@ -122,23 +126,21 @@ The plot is made by `python3 layout/plot.py build/layout/rovane_core.gds doc/plo
 
 | figure | value | run |
 | --- | --- | --- |
-| size | 288.6 x 331.8 um, 95,733 um2 | signoff run signoff/rovane_core.toml --only drc,lvs,pex |
+| size | 288.6 x 335.8 um, 96,887 um2 | signoff run signoff/rovane_core.toml on commit 40db682 |
 | DRC, kit KLayout deck | clean | same |
 | LVS, netgen against the schematic less its wire loads | match | same |
 | farthest N+ from a substrate tie (LU.b, at most 20 um) | 7.881 um | make rules |
 | least space beside wide Metal1, Metal3, Metal4 | 0.420, 0.250, 0.300 um (limits 0.22, 0.24, 0.24) | make rules |
 | least space beside very wide Metal5 | 0.800 um (limit 0.6) | make rules |
-| C(xp, outp), C(xp, outn), net (core_coupling, at most 0.2 fF) | 2.2263, 2.2228, 0.0035 fF; the n side the same | coupling bench, merged extraction |
-| core_residue_error (at most 1 mV) | 0.0692 mV at tt, 0.0414 at ss_cold, 0.1116 at ss_hot; ff_cold stops with a time step too small (listed) | the last CI run, merged extraction |
-| core_gain_error (at most 0.1 %) | 0.02779 % at tt, 0.01882 at ss_hot, 0.03392 at ff_cold; ss_cold rejected by the 2 mV common-mode guard (2.49 mV, listed) | the last CI run, merged extraction |
-| the same, Magic's netlist before merging | 0.1009 mV | the same bench before the merged netlist was set |
-| the same, schematic | 0.1728 mV over three steps | the same bench with --schematic, before its run was lengthened to a fourth step |
+| C(xp, outp), C(xp, outn), net (core_coupling, at most 0.2 fF) | 2.2265, 2.2235, 0.003 fF; the n side the same | same, coupling bench, merged extraction |
+| core_residue_error (at most 1 mV) | 0.1022 mV at tt, 0.1155 at ss_cold, 0.1906 at ss_hot, 0.0518 at ff_cold | same, merged extraction |
+| core_gain_error (DC input held, 10 MS/s, at most 0.1 %) | 0.03470 % at tt, 0.02799 at ss_cold, 0.04547 at ss_hot, 0.03164 at ff_cold | same, merged extraction |
 
 The wide-metal rules find no pair of Metal2 or TopMetal2 lines, and no very wide line on Metal1 to Metal4,
-within twice their spacing. The merged and unmerged extractions differ by 0.03 mV in residue error and 0.8
-mV in output common mode at tt, which is the size of the difference between the kit's finger-by-finger and
-multi-finger treatment of the same transistors. The extraction's wire loads are well above the schematic's
-estimates on the OTA's first-stage outputs (113 fF against 8), its outputs (120 fF against 15) and its tail
+within twice their spacing. When the merged netlist was set, the merged and unmerged extractions differed by
+0.03 mV in residue error and 0.8 mV in output common mode at tt, which is the size of the difference between the kit's finger-by-finger and
+multi-finger treatment of the same transistors. The extraction's wire loads, as measured on the first drawn
+core, are well above the schematic's estimates on the OTA's first-stage outputs (113 fF against 8), its outputs (120 fF against 15) and its tail
 (134 fF against 5), and on the sampler's gate (25 fF against 5), so the stage figures above are schematic
 figures; the next section gives the stage benches on the extracted core.
 
@@ -152,42 +154,51 @@ tracks in the sampler; its extracted net coupling is 0.40 fF a side, which the c
 each transistor that one schematic transistor matches named and turned as in the schematic (159 of 165; the
 other six are shorted dummies), the benches' names below the core flattened as Magic names the nets
 (xcore.xota.o1a becomes xcore.xota_o1a), and settled states written from the extracted core. The other
-blocks stay schematics. The figures below come from `make extracted` at tt on the netlists, layout and
-benches of commit f0235f8 (17 minutes of wall time, 45 CPU-minutes on 8 cores).
+blocks stay schematics. The figures below come from `make extracted` at tt on commit 40db682, whose
+netlists differ from this commit's in comments only, except noise, which comes from
+`scripts/extracted_stage.py --corner tt --bench noise` with this commit's benches.
 
-| row | limit | extracted core, tt | schematic, tt (CI) |
+| row | limit | extracted core, tt | schematic, tt |
 | --- | --- | --- | --- |
-| residue_error (step) | at most 1 mV | 0.1339 | 0.1962 |
-| gain_error | at most 0.1 % | 0.02784 | 0.02655 |
-| function_typical (ramp) | at most 1 mV | 0.3327 | 0.2428 |
+| residue_error (step) | at most 1 mV | 0.1016 | 0.1158 |
+| gain_error (DC input held, 10 MS/s) | at most 0.1 % | 0.0345 | 0.02339 |
+| function_typical (ramp) | at most 1 mV | 0.1883 | 0.1848 |
 | function_corners | at most 0 | 0 | 0 |
-| sfdr | at least 64 dB | 89.14 | 89.88 |
-| gate_stress | at most 1.4 V | 1.406, missed (1.552 at ff_cold) | 1.253 |
-| noise at 85 C | at most 200 uVrms | 211.78 (169.24 sampling, 127.31 amplify) | 221.29 |
-| noise at 27 C | at most 200 uVrms | not judged | 199.07 |
-| dm_margin_sample, dm_margin_amplify | at least 55 deg | 61.63, 78.34 | 63.04, 80.94 |
-| cm_margin_sample, cm_margin_amplify | at least 45 deg | 108.0, 111.5 | 108.8, 113.3 |
-| power | at most 3 mW | 1.095 | 1.085 |
-| startup | at most 5 us | 2.196 | 2.696 |
-| recovery | at most 1 mV | 0.0966 from 0 V, 0.0968 from VDD | 0.1563 |
+| sfdr | at least 64 dB | 84.56 | 83.07 |
+| gate_stress | at most 1.4 V | 1.405, missed (1.551 at ff_cold) | 1.254 |
+| noise at 85 C | at most 200 uVrms | 211.97 (170.35 sampling, 126.14 amplify) | 222.75 |
+| noise at 27 C | at most 200 uVrms | 190.58 (153.63 sampling, 112.76 amplify) | 200.32 |
+| dm_margin_sample, dm_margin_amplify | at least 55 deg | 59.95, 77.31 | 61.76, 80.39 |
+| cm_margin_sample, cm_margin_amplify | at least 45 deg | 108.1, 111.2 | 109.3, 113.6 |
+| power | at most 3 mW | 1.092 | 1.082 |
+| startup | at most 5 us | 1.996 | 2.696 |
+| recovery | at most 1 mV | 0.0548 from 0 V, 0.0546 from VDD | 0.1026 |
 
-The noise run at 27 C stopped at the operating point of its transient, which starts from the settled core
-state (gmin and source stepping failed); run with a 100 Gohm node shunt in place of the bench's 1 Tohm it
-read 190.4 uVrms. The stress figure misses: init, 145 fF of drawn clock bus beside p2_b (38 fF) and init_b
-(46 fF) and driven by an inv_1, is pulled 0.2 V below ground by each fall of p2_b, 1.406 V from gate to
-source on the OTA's init inverter (1.552 V at ff_cold, from `scripts/extracted_stage.py --corner ff_cold
---bench stress`). A stronger init driver, wider spacing of init and init_b, and both
-together were run; the best, both together, gave 1.278 V at tt and 1.390 V at ff_cold but stopped the
-schematic's small-signal runs at their first time step, and none is kept (see the design failure note "init kicked past the rails by the drawn clock
-bus"). Both rows stand in signoff/pending.
+The held gain on the extracted core at ff, 1.32 V and 85 C reads 0.06765 % (`scripts/extracted_stage.py
+--config signoff/rovane_hot.toml --corner ff_hot --bench gain`, commit 40db682), against 0.05349 % on the
+schematic.
+
+Before the early bootstrap was lifted from vrefp and the OTA's PMOS cascode widened, the same runs read
+211.78 uVrms of noise at 85 C on the extracted core (its 27 C run did not converge), 1.406 V of gate stress at
+tt and 1.552 V at ff_cold on the extracted core, and 199.07 and 221.29 uVrms on the schematic.
+
+The stress figure misses: init, 145 fF of drawn clock bus beside p2_b (38 fF) and init_b (46 fF) and driven
+by an inv_1, is pulled 0.2 V below ground by each fall of p2_b, 1.405 V from gate to source on the OTA's
+init inverter at tt (1.551 V at ff_cold, from `scripts/extracted_stage.py --corner ff_cold --bench
+stress`). A stronger init driver, wider spacing of init and init_b, and both together were run on the
+earlier circuit; the best, both together, gave 1.278 V at tt and 1.390 V at ff_cold but stopped the
+schematic's small-signal runs at their first time step, and none is kept (see the design failure note "init
+kicked past the rails by the drawn clock bus"). The row stands in signoff/pending.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every row of the
 specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, which is where the stage stands. There are two
-configurations: signoff/rovane.toml holds the stage's rows on the schematic, and signoff/rovane_core.toml
-holds the drawn core's DRC, LVS, its extracted residue error at every corner and its coupling row.
+that everything that failed is on the pending list, which is where the stage stands. There are three
+configurations: signoff/rovane.toml holds the stage's rows on the schematic, signoff/rovane_core.toml holds
+the drawn core's DRC, LVS, its extracted residue and gain errors at every corner and its coupling row, and
+signoff/rovane_hot.toml judges the held gain on the schematic at ff and 85 C at both ends of the supply,
+corners that the specification's ranges allow and CI's four corners leave out.
 
 ## Set-up
 
@@ -231,7 +242,7 @@ one corner into build/extracted_stage/results_tt.md (see below), and `python3 sc
 
 ## Benchmark
 
-The last `.ci/run` on a clean clone (commit f0235f8, 8 cores) took 1710 s of wall time and 10650 s of user
+The `.ci/run` on a clean clone of commit f0235f8 (8 cores) took 1710 s of wall time and 10650 s of user
 CPU time (178 CPU-minutes) for signoff/rovane.toml, with every row and the planted fault, and 1491 s and
 4541 s (76 CPU-minutes) for signoff/rovane_core.toml, whose core_gain at ss_cold alone ran about 25
 minutes. With the build and tests the whole run took about 55 minutes, past the aim of 30, and its 254
@@ -240,4 +251,8 @@ power-ups with init, 10 to 16 CPU-minutes a corner), sfdr (68 samples), startup 
 (two runs of 20 samples a corner) and the 60 comparator samples. The whole-stage benches take 8 to 10 s of
 CPU for each sample at 10 MS/s, most of it in the kit's PSP models. `make extracted` at tt took 17 minutes
 of wall time and 45 CPU-minutes with three benches at once. `make settle` takes about 8 minutes on 8 cores.
+The runs behind this commit's tables ran side by side on the same 8 cores, so only their CPU times compare:
+signoff/rovane.toml took 13,889 s of user CPU time (231 CPU-minutes), signoff/rovane_core.toml 6,554 s
+(109), since core_gain now runs 42 samples after the release of reset in place of 31, and signoff/rovane_hot.toml
+402 s (7).
 Per-bench times were not taken for this commit; `scripts/benchmark.sh` makes them.
