@@ -385,7 +385,7 @@ Review of the held-input fix
 The fix of H1 changes the plan's early bootstrap, so it was given to one fresh reader with the specification,
 the plan, the changed netlists and layout scripts and the design failure notes. The reader ran one block deck
 of its own, with the outputs driven to fixed levels, at ff_cold and ss_cold; figures marked "reader" come
-from it, the others from the runs named.
+from it, the others from the runs named. All are schematic figures unless a row says extracted.
 
 .. list-table::
    :header-rows: 1
